@@ -1,0 +1,47 @@
+# sinter-tile build
+
+PYTHON  ?= build/venv/bin/python
+XSCHEM  ?= xschem
+KIT_CDL := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl
+
+LEAVES   := $(filter-out cells/kit/%,$(wildcard cells/*.sch))
+NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
+
+.PHONY: all venv netlist cosim test loop plots signoff ci clean
+
+all: netlist cosim
+
+# Python packages go into build/venv, inside the clone
+venv: build/venv/.done
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Netlists of the leaves.  xschem writes each leaf as a .subckt, then
+# cells/kit/wireload.py adds a capacitor of {cwire} from every net of the
+# leaf except vdd and vss to vss, so each local net carries the corner's
+# estimated wire load.  The kit's logic cells that buffer the logic's
+# outputs in a deck are copied out of the kit's CDL with OSDI device names.
+netlist: $(NETLISTS) build/netlist/kitcells.spice
+
+build/netlist/%.spice: cells/%.sch cells/%.sym cells/xschemrc cells/kit/wireload.py venv
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home $(XSCHEM) -n -s -q -x --rcfile cells/xschemrc \
+	  --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	$(PYTHON) cells/kit/wireload.py $@
+
+build/netlist/kitcells.spice: cells/kit/kitcells.py venv
+	@mkdir -p build/netlist
+	$(PYTHON) cells/kit/kitcells.py $(KIT_CDL) $@
+
+test: venv netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv netlist cosim
+	signoff run signoff/sinter_tile.toml
+
+ci: signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+# ngspice runs
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FATAL = re.compile(
+    r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
+    r"no convergence|could not find|unknown (subckt|model|device)|fatal).*$")
+IGNORED = re.compile(r"(?i)(errors?\s*=\s*0|reltol|abstol|warning)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def osdi_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / "asap7/models/osdi/bsimcmg.osdi"
+    if not path.is_file():
+        raise SimulationError(f"no OSDI model at {path}")
+    return path
+
+
+def corner_header():
+    """The corner's header from signoff, or None outside a signoff run."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    return Path(path).read_text() if path else None
+
+
+def fatal_lines(log):
+    return [match.group(0).strip() for match in FATAL.finditer(log)
+            if not IGNORED.search(match.group(0))]
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in its own folder and return (log, cpu_seconds).
+
+    ngspice can exit 0 after an abort, so the log is searched as well."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"osdi {osdi_path()}\n")
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(
+        ["ngspice", "-b", "-o", log_path.name, deck_path.name],
+        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = (log_path.read_text() if log_path.exists() else "") + result.stdout
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exited {result.returncode}\n{log[-2000:]}")
+    bad = fatal_lines(log)
+    if bad:
+        raise SimulationError(f"{deck_path}: ngspice reported: {bad[:5]}")
+    return log, cpu
+
+
+def read_wrdata(path, names):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing simulation output {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise SimulationError(f"{path}: no header line of vector names")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable number ({exc})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path}: expected {len(header)} columns of data")
+    columns = {key.lower(): data[:, index] for index, key in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise SimulationError(f"{path}: no vector {missing}")
+    return columns
+
+
+def check_end(time, stop, path="run"):
+    """An aborted transient ends early; refuse it."""
+    if len(time) == 0 or time[-1] < stop * (1 - 1e-6):
+        end = time[-1] if len(time) else 0.0
+        raise SimulationError(f"{path}: transient ended at {end:.4g} s, before {stop:.4g} s")

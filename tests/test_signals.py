@@ -1,0 +1,139 @@
+# Edge, frequency, window and overlap measurements
+
+import numpy as np
+import pytest
+
+from measure import signals
+from measure.signals import MeasureError
+
+
+def square(frequency, duty=0.5, cycles=20, points=400, delay=0.0, vdd=0.7):
+    """A trapezoid clock with 10 ps edges, crossing mid-swing 5 ps after delay + k / frequency."""
+    period = 1.0 / frequency
+    time = np.linspace(0.0, cycles * period, cycles * points + 1)
+    phase = ((time - delay) / period) % 1.0
+    rise = 10e-12 / period
+    value = np.clip(np.minimum(phase / rise, (duty - phase) / rise + 1.0), 0.0, 1.0) * vdd
+    return time, value
+
+
+def test_edges_of_a_sine_fall_on_known_times():
+    print("sine at 2 GHz, crossings at 0 V")
+    time = np.linspace(0, 5e-9, 20001)
+    value = np.sin(2 * np.pi * 2e9 * time - 0.3)
+    rises = signals.edges(time, value, 0.0, "rise")
+    falls = signals.edges(time, value, 0.0, "fall")
+    expected_rise = (0.3 / (2 * np.pi) + np.arange(10)) / 2e9
+    np.testing.assert_allclose(rises[:9], expected_rise[:9], atol=1e-14)
+    np.testing.assert_allclose(falls[:9] - rises[:9], 0.25e-9, atol=1e-14)
+
+
+def test_rise_and_fall_are_not_swapped():
+    print("clock with 30% duty: falls follow rises by 0.3 periods")
+    time, value = square(1e9, duty=0.3, delay=0.1e-9)
+    rises = signals.edges(time, value, 0.35, "rise")
+    falls = signals.edges(time, value, 0.35, "fall")
+    assert rises[0] == pytest.approx(0.1e-9 + 5e-12, abs=0.2e-12)
+    assert np.mean(falls[:5] - rises[:5]) == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_frequency_of_known_clocks_and_factor_two():
+    for frequency in (2.0e9, 3.2e9, 4.0e9):
+        time, value = square(frequency, cycles=40)
+        found = signals.frequency(signals.edges(time, value, 0.35))
+        print(f"{frequency / 1e9} GHz clock measures {found / 1e9:.6f} GHz")
+        assert found == pytest.approx(frequency, rel=1e-6)
+    time, value = square(1.6e9, cycles=40)
+    assert signals.frequency(signals.edges(time, value, 0.35)) != pytest.approx(3.2e9, rel=0.1)
+
+
+def test_frequency_fit_ignores_symmetric_wander():
+    print("edges of 3.2 GHz with +-5 ps alternating wander")
+    period = 1 / 3.2e9
+    times = np.arange(200) * period + 5e-12 * (-1.0) ** np.arange(200)
+    # a first-to-last count would read 160 ppm here
+    assert signals.ppm(signals.frequency(times), 3.2e9) == pytest.approx(0.0, abs=5.0)
+
+
+def test_ppm_sign_and_size():
+    assert signals.ppm(3.2e9 * (1 + 50e-6), 3.2e9) == pytest.approx(50.0, rel=1e-6)
+    assert signals.ppm(3.2e9 * (1 - 50e-6), 3.2e9) == pytest.approx(-50.0, rel=1e-6)
+    with pytest.raises(MeasureError):
+        signals.ppm(3.2e9, 0.0)
+
+
+def test_windows_measure_each_window_in_order():
+    print("first window 3.2 GHz + 100 ppm, second 3.2 GHz - 40 ppm")
+    fast = 3.2e9 * (1 + 100e-6)
+    slow = 3.2e9 * (1 - 40e-6)
+    first = np.arange(0, 200e-9, 1 / fast)
+    second = first[-1] + np.arange(1, 700) / slow
+    times = np.concatenate([first, second[second < 400e-9]])
+    errors = signals.window_errors(times, 3.2e9, 0.0, 200e-9, 2)
+    assert errors[0] == pytest.approx(100.0, abs=1.0)
+    assert errors[1] == pytest.approx(-40.0, abs=1.0)
+    assert signals.worst(errors) == pytest.approx(100.0, abs=1.0)
+
+
+def test_windows_without_edges_fail():
+    times = np.arange(0, 100e-9, 1 / 3.2e9)
+    with pytest.raises(MeasureError, match="too few edges"):
+        signals.window_errors(times, 3.2e9, 0.0, 100e-9, 2)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert signals.worst([12.0, -30.0]) == -30.0
+    assert signals.worst([-30.0, 12.0]) == -30.0
+    assert signals.worst([30.0, -12.0]) == 30.0
+    assert signals.worst([-12.0, 30.0]) == 30.0
+    with pytest.raises(MeasureError):
+        signals.worst([])
+
+
+def test_band_overlap_matches_design_review_case():
+    print("span 1.33x over bottom steps of 1.27x leaves 4.7% overlap")
+    bottoms = [1.8e9 * 1.27 ** k for k in range(4)]
+    bands = [(b, 1.33 * b) for b in bottoms]
+    overlaps = signals.band_overlap(bands, low=1e9, high=10e9)
+    assert [code for code, _ in overlaps] == [0, 1, 2]
+    for _, value in overlaps:
+        assert value == pytest.approx((1.33 / 1.27 - 1) * 100, abs=1e-9)
+
+
+def test_band_overlap_picks_the_gap_whatever_its_place():
+    good, gap = (2.0e9, 2.8e9), (2.9e9, 3.9e9)
+    low = signals.band_overlap([(1.5e9, 2.1e9), good, gap])
+    assert min(value for _, value in low) == pytest.approx((2.8 / 2.9 - 1) * 100)
+    high = signals.band_overlap([(1.5e9, 2.1e9), (2.0e9, 3.0e9), (2.8e9, 3.9e9)])
+    assert min(value for _, value in high) == pytest.approx((2.1 / 2.0 - 1) * 100)
+
+
+def test_band_overlap_ignores_pairs_outside_the_range():
+    bands = [(1.0e9, 1.3e9), (1.2e9, 1.6e9), (1.5e9, 2.2e9), (2.0e9, 4.5e9)]
+    codes = [code for code, _ in signals.band_overlap(bands)]
+    assert codes == [2]
+
+
+def test_band_overlap_refuses_bad_tables():
+    with pytest.raises(MeasureError):
+        signals.band_overlap([(2.0e9, 2.5e9)])
+    with pytest.raises(MeasureError, match="does not start above"):
+        signals.band_overlap([(2.0e9, 2.8e9), (1.9e9, 2.5e9)])
+    with pytest.raises(MeasureError):
+        signals.band_overlap([(2.5e9, 2.0e9), (2.6e9, 3.0e9)])
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 0.0]),
+    ([0.0], [0.0]),
+])
+def test_garbled_waveforms_fail(time, value):
+    with pytest.raises(MeasureError):
+        signals.edges(time, value, 0.35)
+
+
+def test_unknown_edge_name_fails():
+    with pytest.raises(MeasureError):
+        signals.edges([0, 1], [0, 1], 0.5, "up")

@@ -1,0 +1,44 @@
+# ngspice run checks and output reading
+
+from pathlib import Path
+
+import pytest
+
+from measure import spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_abort_log_is_refused():
+    bad = spice.fatal_lines((CASES / "ngspice_abort.log").read_text())
+    print("abort log:", bad)
+    assert any("Timestep too small" in line for line in bad)
+    assert any("aborted" in line for line in bad)
+
+
+def test_clean_log_passes():
+    assert spice.fatal_lines((CASES / "ngspice_clean.log").read_text()) == []
+
+
+def test_wrdata_columns_are_read_by_name():
+    columns = spice.read_wrdata(CASES / "wrdata_good.dat", ["v(outp)", "v(outn)"])
+    assert list(columns["time"]) == [0.0, 1e-10, 2e-10]
+    assert list(columns["v(outp)"]) == [0.0, 0.7, 0.0]
+    assert list(columns["v(outn)"]) == [0.7, 0.0, 0.7]
+
+
+def test_wrdata_faults_fail():
+    with pytest.raises(spice.SimulationError, match="no vector"):
+        spice.read_wrdata(CASES / "wrdata_good.dat", ["v(fdiv)"])
+    with pytest.raises(spice.SimulationError, match="unreadable"):
+        spice.read_wrdata(CASES / "wrdata_garbled.dat", ["v(outp)"])
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.read_wrdata(CASES / "no_such_file.dat", ["v(outp)"])
+
+
+def test_short_transient_is_refused():
+    spice.check_end([0.0, 1e-9, 2e-9], 2e-9)
+    with pytest.raises(spice.SimulationError, match="ended at"):
+        spice.check_end([0.0, 1e-9, 1.5e-9], 2e-9)
+    with pytest.raises(spice.SimulationError):
+        spice.check_end([], 2e-9)
