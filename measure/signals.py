@@ -102,3 +102,48 @@ def band_overlap(bands, low=2.0e9, high=4.0e9):
     if not overlaps:
         raise MeasureError("no adjacent bands meet between the range limits")
     return overlaps
+
+
+def cycle_frequency(edge_times, reference_edges):
+    """Mean frequency over each reference cycle, from the interpolated edge count."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if len(edge_times) < 2:
+        raise MeasureError("cycle frequency needs at least two edges")
+    inside = reference_edges[(reference_edges > edge_times[0]) & (reference_edges < edge_times[-1])]
+    if len(inside) < 2:
+        raise MeasureError("reference edges do not overlap the clock edges")
+    phase = np.interp(inside, edge_times, np.arange(len(edge_times), dtype=float))
+    return inside[:-1], np.diff(phase) / np.diff(inside)
+
+
+def window_frequency(edge_times, centres, half_width):
+    """Least-squares frequency over a window centred on each time that fits in the run."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    if len(edge_times) < 3:
+        raise MeasureError("window frequency needs at least three edges")
+    inside = centres[(centres - half_width > edge_times[0]) & (centres + half_width < edge_times[-1])]
+    if len(inside) == 0:
+        raise MeasureError("no window fits inside the run")
+    fits = []
+    for centre in inside:
+        chosen = edge_times[(edge_times >= centre - half_width) & (edge_times < centre + half_width)]
+        fits.append(frequency(chosen))
+    return inside, np.array(fits)
+
+
+def settling_time(times, errors_ppm, step_time, limit_ppm):
+    """Time from the step until the error stays within the limit to the end."""
+    times = np.asarray(times, dtype=float)
+    errors_ppm = np.asarray(errors_ppm, dtype=float)
+    after = times > step_time
+    if not np.any(after):
+        raise MeasureError("no samples after the step")
+    outside = np.nonzero(after & (np.abs(errors_ppm) > limit_ppm))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise MeasureError(f"still outside {limit_ppm:g} ppm at the end of the run")
+    return times[last + 1] - step_time

@@ -93,3 +93,30 @@ def check_end(time, stop, path="run"):
     if len(time) == 0 or time[-1] < stop * (1 - 1e-6):
         end = time[-1] if len(time) else 0.0
         raise SimulationError(f"{path}: transient ended at {end:.4g} s, before {stop:.4g} s")
+
+
+EVENT_LINE = re.compile(r"^\s*([0-9.]+e[+-][0-9]+)\s+([01UZ])[a-z]?\s*$")
+
+
+def read_events(path):
+    """Times and levels of one digital node from an eprint listing."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing event listing {path}")
+    times, levels = [], []
+    for line in path.read_text().splitlines():
+        match = EVENT_LINE.match(line)
+        if match:
+            times.append(float(match.group(1)))
+            levels.append(match.group(2))
+    if len(times) < 2:
+        raise SimulationError(f"{path}: no events")
+    levels = np.array(levels)
+    if np.any((levels != "0") & (levels != "1")):
+        raise SimulationError(f"{path}: unknown logic level after start")
+    return np.array(times), levels == "1"
+
+
+def rising(times, high):
+    """Times at which a digital node goes from 0 to 1."""
+    return times[1:][high[1:] & ~high[:-1]]

@@ -137,3 +137,40 @@ def test_garbled_waveforms_fail(time, value):
 def test_unknown_edge_name_fails():
     with pytest.raises(MeasureError):
         signals.edges([0, 1], [0, 1], 0.5, "up")
+
+
+def test_cycle_frequency_follows_a_frequency_step():
+    print("3.2 GHz for 40 ns, then 3.3 GHz; 250 MHz reference")
+    first = np.arange(0, 40e-9, 1 / 3.2e9)
+    second = first[-1] + np.arange(1, 200) / 3.3e9
+    edges = np.concatenate([first, second[second < 80e-9]])
+    reference = np.arange(0, 80e-9, 4e-9) + 1e-9
+    times, values = signals.cycle_frequency(edges, reference)
+    assert values[times < 35e-9] == pytest.approx(3.2e9, rel=1e-4)
+    assert values[times > 45e-9] == pytest.approx(3.3e9, rel=1e-4)
+
+
+def test_window_frequency_and_settling():
+    print("frequency error of 500 ppm decaying to zero by 100 ns")
+    target = 3.2e9
+    times = np.arange(0, 400e-9, 1 / target)
+    error = np.where(times < 100e-9, 500e-6 * (1 - times / 100e-9), 0.0)
+    edges = np.cumsum(np.diff(times, prepend=0) / (1 + error))
+    centres = np.arange(20e-9, 380e-9, 4e-9)
+    middles, fits = signals.window_frequency(edges, centres, 10e-9)
+    ppm = signals.ppm(fits, target)
+    settle = signals.settling_time(middles, ppm, 0.0, 100.0)
+    assert settle == pytest.approx(80e-9, abs=5e-9)
+    assert signals.settling_time(middles, ppm, 0.0, 1000.0) == 0.0
+
+
+def test_settling_that_never_ends_fails():
+    with pytest.raises(MeasureError, match="still outside"):
+        signals.settling_time([1, 2, 3], [10, 200, 300], 0.0, 100.0)
+    with pytest.raises(MeasureError, match="after the step"):
+        signals.settling_time([1, 2, 3], [10, 20, 30], 5.0, 100.0)
+
+
+def test_cycle_frequency_without_overlap_fails():
+    with pytest.raises(MeasureError):
+        signals.cycle_frequency(np.arange(0, 10e-9, 1e-9 / 3.2), [20e-9, 24e-9])

@@ -42,3 +42,17 @@ def test_short_transient_is_refused():
         spice.check_end([0.0, 1e-9, 1.5e-9], 2e-9)
     with pytest.raises(spice.SimulationError):
         spice.check_end([], 2e-9)
+
+
+def test_event_listing_gives_rising_edges():
+    times, high = spice.read_events(CASES / "events_clock.txt")
+    assert list(spice.rising(times, high)) == [1e-10, 4e-10, 7e-10]
+
+
+def test_event_listing_faults_fail():
+    with pytest.raises(spice.SimulationError, match="unknown"):
+        spice.read_events(CASES / "events_unknown.txt")
+    with pytest.raises(spice.SimulationError, match="no events"):
+        spice.read_events(CASES / "wrdata_good.dat")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.read_events(CASES / "no_such_events.txt")
