@@ -147,3 +147,42 @@ def settling_time(times, errors_ppm, step_time, limit_ppm):
     if last == len(times) - 1:
         raise MeasureError(f"still outside {limit_ppm:g} ppm at the end of the run")
     return times[last + 1] - step_time
+
+
+def phase_at(edge_times, times):
+    """Cycle count of an edge train, interpolated at the given times."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(edge_times) < 2 or np.any(np.diff(edge_times) <= 0):
+        raise MeasureError("phase needs at least two increasing edge times")
+    if times.min() < edge_times[0] or times.max() > edge_times[-1]:
+        raise MeasureError("phase asked outside the edge train")
+    return np.interp(times, edge_times, np.arange(len(edge_times), dtype=float))
+
+
+def window_errors_regressed(times, phase, target, wander, start, length, count):
+    """Frequency error in ppm of each window, with a known wander shape removed.
+
+    phase (cycles) is sampled at times. Each window fits phase to an offset,
+    a frequency and a free multiple of wander, so a phase wander of that shape
+    (the modulator's, through the loop) moves the frequency far less than in
+    a plain fit."""
+    times = np.asarray(times, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    wander = np.asarray(wander, dtype=float)
+    if not (times.shape == phase.shape == wander.shape) or times.ndim != 1:
+        raise MeasureError("times, phase and wander must be equal-length 1-D arrays")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(wander))):
+        raise MeasureError("phase or wander holds NaN or infinite values")
+    if length <= 0 or count < 1:
+        raise MeasureError("windows need a positive length and count")
+    errors = []
+    for number in range(count):
+        low = start + number * length
+        inside = (times >= low) & (times < low + length)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError(f"window {number} ({low:.4g} s) holds fewer than 8 samples")
+        basis = np.vstack([np.ones(np.count_nonzero(inside)), times[inside] - low, wander[inside]]).T
+        coefficients = np.linalg.lstsq(basis, phase[inside], rcond=None)[0]
+        errors.append(ppm(coefficients[1], target))
+    return errors

@@ -1,0 +1,195 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and read only the requirements and the plan. Each finding below is a case
+worked through with numbers, the fix that went into the plan, and the bench
+or run that covers it. Where that bench is not built yet, the entry names it
+and says so. Every such bench is on the pending list that CI prints.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The up net is the main source minus the auxiliary sink. At ss with
+       vc = 0.5 V the PMOS source and its switch share 165 mV, so the source
+       falls while the sink rises and the net error is 4 dP + 3 dN. Budgets
+       of 12% each allowed 84% net, and 16 units per source gave 50 to 110%
+       at the worst seed.
+     - high
+     - Replica servo: a replica held at a buffered vc sets the sink gate
+       line, and the auxiliary pump copies the same gate lines at 0.75.
+       Budgets of 10% drift and 25% mismatch net, with units sized from
+       gm/I at ss and vc = 0.5 V.
+     - pump bench, 32 seeds at 0.2, 0.35 and 0.5 V (pending, not built).
+       Replica servo built in the pump leaf.
+   * - DR-2
+     - With the first filter (3.5 kOhm, 10.6 pF, 2.0 pF), passives at 0.8
+       or 1.2, gain after trim 0.78 to 1.28 and 40% net error, the phase
+       margin fell to 47.4 degrees.
+     - high
+     - Filter moved to R1 3.0 kOhm, C1 16 pF, C2 1.8 pF, R2 4 kOhm,
+       C3 0.8 pF (4.1 MHz, 61 degrees nominal, at least 52.8 degrees over
+       the grid). The model uses the worst seed's pump currents.
+     - model rows bw_low, bw_high and phase_margin at every corner (pending,
+       model not built). The filter leaf holds the new values.
+   * - DR-3
+     - At ss with net error of -30 to -40% the slow pole near the zero gave
+       1.85 to 2.1 us for a 2.0 to 4.0 GHz step, and a fixed auxiliary delay
+       fell after the crossing at tt and long before it at ss.
+     - medium
+     - Net error held by DR-1. Auxiliary delay derived from the calibration
+       counts and stored with each DVFS entry.
+     - model row settle, both directions and both band edges (pending).
+   * - DR-4
+     - A 1.33x span over 1.27x bottom steps leaves 4.7% overlap. A search
+       at V_mid alone picks bands that need vc of 0.55 to 0.60 V.
+     - high
+     - Span at least 1.35x, bottom step at most 1.22x. Search at vc = 0.48 V
+       for the lowest band that reaches the target, confirm at 0.22 V.
+     - ring bench, band by band at every corner (built). Band-search cases
+       in the logic bench (pending).
+   * - DR-5
+     - A range-extension cell switched in at an arbitrary phase makes one
+       period up to 8 input cycles short, so the loop locks about 3000 ppm
+       low with a kick every 0.8 us at N = 12.8.
+     - high
+     - A cell switched out is held in its state just after firing its mod
+       output. The divider model tracks each cell's phase.
+     - limit bench with modulator sequences and directed 7/8 and 15/16 steps
+       on transistors (pending). The transistor loop at tt runs the real
+       divider through the MASH sequence.
+   * - DR-6
+     - The modulator moves each divider edge by -2.1 to +2.2 VCO periods, so
+       windows bounded by reference rising edges rarely agree 64 times in a
+       row and lock is never flagged in fractional mode.
+     - high
+     - Count windows open and close on the reference's falling edge.
+     - logic bench at N = 12.8 and 8.5 (pending).
+   * - DR-7
+     - With trim 4 = 1.0 and linear steps, a part at the edge of the spread
+       needed 1.78 and was declared failed.
+     - medium
+     - Geometric trim 1.116^(k - 3) from 0.72 to 1.55, K_VCO/f held to 0.9
+       to 1.1 per volt and bias to 8%. Needs within half a step of an end
+       code are clamped.
+     - logic bench cases at each end code (pending). Geometric trim built in
+       the pump leaf.
+   * - DR-8
+     - The modulator alone gives 2.8 ps at tt and up to 5.7 ps at ff, and
+       pump mismatch folds its noise into the band (7 to 12 ps at ff).
+     - medium
+     - Budget redone at 6.5 ps worst, with the replica servo matching up
+       and down. The model uses the worst seed's currents.
+     - model row jitter (pending).
+   * - DR-9
+     - A whole transistor loop needs 1.5 to 2.7 us simulated, 35 to 100
+       minutes a corner, and the planned fallback compared the model with
+       blocks fitted by the same model.
+     - medium
+     - Time a 20 ns slice first. A split keeps transistor runs for the
+       count and sign, with a twin run, and for a 300 ns fraction step.
+     - loop bench prints the CPU minutes of each run and names the run of
+       each figure (built).
+   * - DR-10
+     - A stopped reference leaves lock at 1 and loss_of_lock at 0 while vc
+       runs to 0.
+     - medium
+     - A reference monitor on the divider clock clears lock and sets
+       loss_of_lock within four divider cycles.
+     - logic bench case with the reference stopped for 2 us (pending).
+   * - DR-11
+     - The divider domain can run at about 1 ns during a retune, not 4 ns,
+       so a flow timed at the reference rate passes a design that fails.
+     - medium
+     - The divider domain is timed at 1 ns, and band and ratio change
+       through one handshake.
+     - flow bench at 1 ns (pending), and a model assertion on the shortest
+       divider period (pending).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with no simulation,
+found six more cases. Each was checked with the shortest run that shows it
+where the part exists. The rule for a part not built yet is written here and
+the case stands on the pending list until that part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Status
+   * - 1
+     - A band chosen at one temperature and supply leaves too little room
+       in vc for the drift to another. Measured on the ring leaf at tt
+       with ideal bias currents: from -40 C and 0.735 V to 125 C and
+       0.665 V the ring runs 9 to 11% faster at fixed codes (bands 2 and
+       5), so vc moves 100 to 140 mV. The reverse change needs the same
+       rise, and a band found with vc near 0.48 V would then need about
+       0.6 V.
+     - high
+     - The band search and the DVFS entries must leave room for that
+       drift: either the search places vc within 0.3 to 0.4 V, which needs
+       band bottoms no more than 1.10x apart, or the logic searches again
+       when vc leaves 0.25 to 0.45 V. The drift budget is then measured on
+       transistors with the bias leaf.
+     - open, listed: the search and the DVFS sequencer are not built.
+   * - 2
+     - V_hi and V_lo made as a current through a resistor follow the
+       resistor spread, so the two levels close up at ff and spread past
+       the control range at ss.
+     - medium
+     - The bias leaf draws vhi, vmid and vlo from a ladder of resistor
+       ratios, which the passive spread does not move. The logic bench
+       must run the band-edge cases at ss and ff as well as tt.
+     - fixed in the bias leaf. Band-edge cases pending with the logic
+       bench.
+   * - 3
+     - Neither the detector nor the main pump can be turned off, so during
+       the calibration counts the detector pumps into the forced node and
+       moves each level inward.
+     - medium
+     - The PFD leaf has an enable that holds up and dn inactive (en low).
+       The calibration logic must hold it low while vc is forced and after
+       cal_failed. The forced vc is to be measured on transistors with the
+       pump, switch and bias connected.
+     - fixed in the PFD leaf. The forced-level measurement is pending with
+       the calibration bench.
+   * - 4
+     - A DVFS step small enough to keep every lock window equal (N = 12.8
+       to 13.0 in one band) leaves lock set while the clock is 1.6% off.
+     - medium
+     - Clear lock when a frequency change is accepted, without setting
+       loss_of_lock, restart the window count, and make the 64 windows
+       last at least 2 us. Add a small-step case to the logic bench.
+     - open, listed: the lock detector is not built.
+   * - 5
+     - No transistor run switches the band while the ring runs, so a pulse
+       made by charge sharing in the band bank, which the divider could
+       miss or count twice, goes unseen.
+     - medium
+     - The limit bench drives the transistor divider from the transistor
+       ring, switches between the DVFS band codes both ways at several
+       ring phases, and checks every divider period.
+     - open, listed: the limit bench is not built.
+   * - 6
+     - The seed with the highest net pump current is worst for phase margin
+       but not for settling, which the lowest net current slows.
+     - medium
+     - The model runs the highest and the lowest net-current seed at each
+       corner and prints the worst of each row separately.
+     - open, listed: the model is not built.
