@@ -7,7 +7,7 @@ KIT_CDL := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl
 LEAVES   := $(filter-out cells/kit/%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all venv netlist cosim test loop plots signoff ci clean
+.PHONY: all venv netlist cosim test ring loop behav plots signoff ci clean
 
 all: netlist cosim
 
@@ -35,8 +35,23 @@ build/netlist/kitcells.spice: cells/kit/kitcells.py venv
 	@mkdir -p build/netlist
 	$(PYTHON) cells/kit/kitcells.py $(KIT_CDL) $@
 
+include rtl/cosim.mk
+
 test: venv netlist
 	$(PYTHON) -m pytest -q tests
+
+# Benches at the typical corner, as signoff runs them
+ring: venv netlist
+	signoff sim signoff/sinter_tile.toml ring --corner tt
+
+loop: venv netlist cosim
+	signoff sim signoff/sinter_tile.toml loop --corner tt
+
+# Behavioural loop with the modulator RTL
+behav: venv cosim
+	$(PYTHON) benches/behav_loop.py
+
+plots: ring loop behav
 
 signoff: venv netlist cosim
 	signoff run signoff/sinter_tile.toml

@@ -98,8 +98,12 @@ Findings on the plan
      - medium
      - Time a 20 ns slice first. A split keeps transistor runs for the
        count and sign, with a twin run, and for a 300 ns fraction step.
-     - loop bench prints the CPU minutes of each run and names the run of
-       each figure (built).
+     - A 20 ns slice took 97 CPU minutes a simulated microsecond at tt
+       (doc/notes/loop-cpu-time.md), so the loop bench uses the split: a
+       closed loop started near lock for freq_error_ppm and a ten-cycle
+       step run against it for the count and sign, each printing its CPU
+       minutes (built). The behavioural settling run and the fraction step
+       for step_error_pct are pending with the model.
    * - DR-10
      - A stopped reference leaves lock at 1 and loss_of_lock at 0 while vc
        runs to 0.
@@ -148,6 +152,8 @@ the case stands on the pending list until that part and its test exist.
        when vc leaves 0.25 to 0.45 V. The drift budget is then measured on
        transistors with the bias leaf.
      - open, listed: the search and the DVFS sequencer are not built.
+       The loop bench at tt shows the case: its search at V_hi = 0.48 V
+       picks band 4, whose preset lands at vc = 0.464 V.
    * - 2
      - V_hi and V_lo made as a current through a resistor follow the
        resistor spread, so the two levels close up at ff and spread past
@@ -156,8 +162,11 @@ the case stands on the pending list until that part and its test exist.
      - The bias leaf draws vhi, vmid and vlo from a ladder of resistor
        ratios, which the passive spread does not move. The logic bench
        must run the band-edge cases at ss and ff as well as tt.
-     - fixed in the bias leaf. Band-edge cases pending with the logic
-       bench.
+     - fixed in the bias leaf: an operating point of the netlisted bias
+       leaf at each corner, its passives scaled, gives V_hi - V_lo of
+       0.260 V at tt, 0.246 V at ss and 0.273 V at ff (scratch .op runs,
+       schematic), against 0.191 to 0.337 V for levels made by a current
+       in a resistor. Band-edge cases pending with the logic bench.
    * - 3
      - Neither the detector nor the main pump can be turned off, so during
        the calibration counts the detector pumps into the forced node and

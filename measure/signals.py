@@ -186,3 +186,78 @@ def window_errors_regressed(times, phase, target, wander, start, length, count):
         coefficients = np.linalg.lstsq(basis, phase[inside], rcond=None)[0]
         errors.append(ppm(coefficients[1], target))
     return errors
+
+
+def grid_offsets(edge_times, period):
+    """Offset of each edge from a grid of the given period through the first edge.
+
+    One edge a period: a gap outside half to one and a half periods is a
+    missing or extra edge and fails."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if period <= 0:
+        raise MeasureError("the grid needs a positive period")
+    if edge_times.ndim != 1 or len(edge_times) < 2:
+        raise MeasureError("grid offsets need at least two edges")
+    if not np.all(np.isfinite(edge_times)):
+        raise MeasureError("edge times hold NaN or infinite values")
+    gaps = np.diff(edge_times)
+    if np.any((gaps < 0.5 * period) | (gaps > 1.5 * period)):
+        raise MeasureError(f"edges are not one a period: gaps {gaps[(gaps < 0.5 * period) | (gaps > 1.5 * period)][:3]}")
+    return edge_times - edge_times[0] - np.arange(len(edge_times)) * period
+
+
+def cycle_counts(clock_edges, divider_edges, low, high):
+    """Clock cycles in each divider period, which must be whole numbers from low to high."""
+    counts = np.diff(phase_at(clock_edges, divider_edges))
+    whole = np.round(counts)
+    bad = (np.abs(counts - whole) > 0.1) | (whole < low) | (whole > high)
+    if len(counts) == 0:
+        raise MeasureError("cycle counts need at least two divider edges")
+    if np.any(bad):
+        raise MeasureError(f"divider periods are not whole clock cycles of {low} to {high}: {counts[bad][:5]}")
+    return whole.astype(int)
+
+
+def pattern_period(ratios, longest=16):
+    """Shortest period with which a ratio sequence repeats over its whole length.
+
+    The sequence must hold the pattern at least twice."""
+    ratios = np.asarray(ratios)
+    if ratios.ndim != 1 or len(ratios) < 2:
+        raise MeasureError("a pattern needs a sequence of at least two ratios")
+    for period in range(1, min(longest, len(ratios) // 2) + 1):
+        if np.array_equal(ratios[period:], ratios[:-period]):
+            return period
+    raise MeasureError(f"the ratios do not repeat twice with a period of {longest} or less: {list(ratios[:12])}")
+
+
+def window_errors_pattern(times, phase, target, period, start, length, count):
+    """Frequency error in ppm of each window, with a repeating pattern removed.
+
+    times are consecutive reference edges and phase (cycles) is sampled at
+    them. While the modulator repeats a pattern of period reference cycles,
+    its phase wander, and the loop's answer to it, repeat with it, so each
+    window fits phase to a frequency and a free offset for each place in the
+    pattern. Each window must hold the pattern at least twice."""
+    times = np.asarray(times, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if times.shape != phase.shape or times.ndim != 1:
+        raise MeasureError("times and phase must be equal-length 1-D arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phase))):
+        raise MeasureError("times or phase hold NaN or infinite values")
+    if period < 1 or length <= 0 or count < 1:
+        raise MeasureError("windows need a positive pattern period, length and count")
+    gaps = np.diff(times)
+    if len(gaps) == 0 or np.any(np.abs(gaps / np.median(gaps) - 1) > 0.01):
+        raise MeasureError("times are not consecutive reference edges")
+    place = np.arange(len(times)) % period
+    errors = []
+    for number in range(count):
+        low = start + number * length
+        inside = (times >= low) & (times < low + length)
+        if np.count_nonzero(inside) < 2 * period:
+            raise MeasureError(f"window {number} ({low:.4g} s) holds the pattern less than twice")
+        columns = [times[inside] - low] + [(place[inside] == index).astype(float) for index in range(period)]
+        coefficients = np.linalg.lstsq(np.vstack(columns).T, phase[inside], rcond=None)[0]
+        errors.append(ppm(coefficients[0], target))
+    return errors

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -15,7 +14,11 @@ IGNORED = re.compile(r"(?i)(errors?\s*=\s*0|reltol|abstol|warning)")
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed; cpu holds its CPU seconds where it ran at all."""
+
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def osdi_path():
@@ -51,18 +54,20 @@ def run(deck, folder, name="run"):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(
-        ["ngspice", "-b", "-o", log_path.name, deck_path.name],
-        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = (log_path.read_text() if log_path.exists() else "") + result.stdout
-    if result.returncode != 0:
-        raise SimulationError(f"{deck_path}: ngspice exited {result.returncode}\n{log[-2000:]}")
+    stdout_path = folder / f"{name}.stdout"
+    with open(stdout_path, "w") as stdout:
+        process = subprocess.Popen(["ngspice", "-b", "-o", log_path.name, deck_path.name],
+                                   cwd=folder, stdout=stdout, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, also when runs go in parallel
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = (log_path.read_text() if log_path.exists() else "") + stdout_path.read_text()
+    if process.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exited {process.returncode}\n{log[-2000:]}", cpu)
     bad = fatal_lines(log)
     if bad:
-        raise SimulationError(f"{deck_path}: ngspice reported: {bad[:5]}")
+        raise SimulationError(f"{deck_path}: ngspice reported: {bad[:5]}", cpu)
     return log, cpu
 
 

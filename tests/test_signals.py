@@ -174,3 +174,123 @@ def test_settling_that_never_ends_fails():
 def test_cycle_frequency_without_overlap_fails():
     with pytest.raises(MeasureError):
         signals.cycle_frequency(np.arange(0, 10e-9, 1e-9 / 3.2), [20e-9, 24e-9])
+
+
+def test_grid_offsets_of_a_known_pattern():
+    print("five divider edges 4 ns apart with offsets 0, +100, -200, +300, +50 ps")
+    pattern = np.array([0.0, 100e-12, -200e-12, 300e-12, 50e-12])
+    edges = 7.3e-9 + np.arange(5) * 4e-9 + pattern
+    offsets = signals.grid_offsets(edges, 4e-9)
+    np.testing.assert_allclose(offsets, pattern, atol=1e-16)
+    assert offsets.mean() == pytest.approx(50e-12, abs=1e-16)
+    print("a grid of twice the period is refused, and the sign of a lag is kept")
+    with pytest.raises(MeasureError, match="one a period"):
+        signals.grid_offsets(edges, 8e-9)
+    late = signals.grid_offsets(7.3e-9 + np.arange(5) * 4e-9 + np.arange(5) * 10e-12, 4e-9)
+    assert late[-1] == pytest.approx(40e-12, abs=1e-16)
+
+
+def test_grid_offsets_refuse_missing_and_garbled_edges():
+    print("a missing edge, a doubled edge, NaN and a single edge all fail")
+    with pytest.raises(MeasureError, match="one a period"):
+        signals.grid_offsets([0.0, 4e-9, 12e-9], 4e-9)
+    with pytest.raises(MeasureError, match="one a period"):
+        signals.grid_offsets([0.0, 4e-9, 4.1e-9], 4e-9)
+    with pytest.raises(MeasureError, match="NaN"):
+        signals.grid_offsets([0.0, float("nan"), 8e-9], 4e-9)
+    with pytest.raises(MeasureError, match="two edges"):
+        signals.grid_offsets([1e-9], 4e-9)
+
+
+def test_cycle_counts_of_a_known_divider_pattern():
+    print("a 3.2 GHz clock divided by 11, 14, 13, 13, 13, with the divider 30 ps after each clock edge")
+    clock = 1e-9 + np.arange(200) / 3.2e9
+    pattern = [11, 14, 13, 13, 13, 11, 14]
+    divider = clock[np.cumsum([3] + pattern)] + 30e-12
+    np.testing.assert_array_equal(signals.cycle_counts(clock, divider, 4, 31), pattern)
+    print("the clock at half the rate counts half as many cycles, which here are not whole")
+    with pytest.raises(MeasureError, match="not whole"):
+        signals.cycle_counts(clock[::2], divider, 4, 31)
+
+
+def test_cycle_counts_refuse_out_of_range_and_garbled_input():
+    clock = np.arange(100) * 1e-9
+    print("a period of 3 cycles is below the divider's range")
+    with pytest.raises(MeasureError, match="4 to 31"):
+        signals.cycle_counts(clock, clock[[10, 13, 20]], 4, 31)
+    print("a divider edge half-way between clock edges is not a whole count")
+    with pytest.raises(MeasureError, match="not whole"):
+        signals.cycle_counts(clock, np.array([10e-9, 22.5e-9, 35e-9]), 4, 31)
+    print("one divider edge, or one outside the clock train, fails")
+    with pytest.raises(MeasureError):
+        signals.cycle_counts(clock, np.array([10e-9]), 4, 31)
+    with pytest.raises(MeasureError, match="outside"):
+        signals.cycle_counts(clock, np.array([10e-9, 200e-9]), 4, 31)
+
+
+def pattern_phase(error_ppm, pattern, cycles=40, target=3.2e9, reference=250e6):
+    """Output phase at reference edges: a frequency error and a repeating wander in cycles."""
+    times = 5e-9 + np.arange(cycles) / reference
+    wander = np.array(pattern)[np.arange(cycles) % len(pattern)]
+    return times, target * (1 + error_ppm * 1e-6) * times + wander
+
+
+def test_pattern_period_of_known_sequences():
+    print("11 14 13 13 13 repeats every 5; a constant every 1; a run of 7 then a change does not repeat")
+    assert signals.pattern_period([11, 14, 13, 13, 13] * 3) == 5
+    assert signals.pattern_period([13, 13, 13, 11, 14, 13, 13, 13, 11, 14, 13]) == 5
+    assert signals.pattern_period([12] * 6) == 1
+    with pytest.raises(MeasureError, match="do not repeat"):
+        signals.pattern_period([11, 12, 11, 13, 13, 13, 11, 14, 13, 13])
+    with pytest.raises(MeasureError, match="at least two"):
+        signals.pattern_period([12])
+
+
+def test_pattern_windows_give_known_errors_in_both_orders():
+    pattern = [0.0, -1.8, -1.6, -1.4, -1.2]
+    for error_ppm in (+50.0, -30.0):
+        print(f"{error_ppm:+.0f} ppm with a 1.8-cycle wander of period 5")
+        times, phase = pattern_phase(error_ppm, pattern)
+        errors = signals.window_errors_pattern(times, phase, 3.2e9, 5, times[0], 40e-9, 2)
+        np.testing.assert_allclose(errors, [error_ppm, error_ppm], atol=0.01)
+    print("a first window at +80 ppm and a second at -40 ppm come back in order, worst -40 is not picked over +80")
+    times, phase = pattern_phase(80.0, pattern)
+    late = times >= times[0] + 40e-9
+    phase[late] += 3.2e9 * (-120e-6) * (times[late] - times[0] - 40e-9)
+    errors = signals.window_errors_pattern(times, phase, 3.2e9, 5, times[0], 40e-9, 2)
+    np.testing.assert_allclose(errors, [80.0, -40.0], atol=0.01)
+    assert signals.worst(errors) == pytest.approx(80.0, abs=0.01)
+    print("a plain fit of the same wander is off by far more than 20 ppm")
+    times, phase = pattern_phase(0.0, pattern)
+    inside = times < times[0] + 40e-9
+    slope = np.polyfit(times[inside], phase[inside], 1)[0]
+    assert abs(signals.ppm(slope, 3.2e9)) > 1000
+
+
+def test_pattern_windows_remove_the_loop_wander_of_the_modulator():
+    from model import linear_loop
+    print("N = 12.8 pattern through the plan's linear loop, two 40 ns windows after 280 cycles: under 20 ppm")
+    print("(the model starts on the ideal ramp, 0.6 cycles off the pattern's mean, and settles from that first)")
+    ratios = np.array([11, 14, 13, 13, 13] * 60)
+    wander = linear_loop.vco_wander(ratios, 250e6)
+    times = np.arange(len(ratios)) / 250e6
+    phase = 3.2e9 * times + wander
+    start = times[280 - 1]
+    errors = signals.window_errors_pattern(times, phase, 3.2e9, 5, start, 40e-9, 2)
+    assert max(abs(error) for error in errors) < 20
+
+
+def test_pattern_windows_refuse_short_and_garbled_input():
+    times, phase = pattern_phase(0.0, [0.0, -1.8, -1.6, -1.4, -1.2], cycles=12)
+    print("a window holding the pattern less than twice fails")
+    with pytest.raises(MeasureError, match="less than twice"):
+        signals.window_errors_pattern(times, phase, 3.2e9, 5, times[0], 30e-9, 1)
+    print("a missing reference edge, NaN and unequal lengths fail")
+    with pytest.raises(MeasureError, match="consecutive"):
+        signals.window_errors_pattern(np.delete(times, 4), np.delete(phase, 4), 3.2e9, 5, times[0], 40e-9, 1)
+    bad = phase.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        signals.window_errors_pattern(times, bad, 3.2e9, 5, times[0], 40e-9, 1)
+    with pytest.raises(MeasureError, match="equal-length"):
+        signals.window_errors_pattern(times, phase[:-1], 3.2e9, 5, times[0], 40e-9, 1)

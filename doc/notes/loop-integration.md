@@ -1,0 +1,31 @@
+# Loop decks stopped with a time step too small
+
+With trap integration and ngspice's default charge tolerance (1e-14), the
+whole-loop deck at tt stopped within the first nanosecond with "Timestep too
+small" or with no message and exit code 1, and the ring measurement deck
+(ring, bias, output buffer and divider) stopped the same way or crashed
+ngspice with a segmentation fault (scratch runs, seen in the kernel log).
+
+Later runs of the same decks (scratch, tt):
+
+| Deck | Setting | Result |
+|---|---|---|
+| closed loop, 128 ns | trap, chgtol 1e-15 | stopped at 52.52 ns, twice (also with trtol 15) |
+| closed loop, to 60 ns | trap, chgtol 1e-15, xmu 0.45 or 0.40 | stopped at 2.8 ns and 0.66 ns |
+| closed loop, 128 ns | trap or gear (trtol 15), chgtol 1e-14 | stopped before 0.2 ns |
+| closed loop, 128 ns | gear, chgtol 1e-15 | ran, 930 s CPU |
+| ring deck, 27 ns | gear, chgtol 1e-15 | stopped at 1.70 ns, "trouble with node xbias.t" |
+| ring deck, 27 ns | trap, chgtol 1e-15 | ran (earlier bench runs) |
+
+Cause: not found. The stops came near reference edges, the logic's ratio
+updates, a divider edge, and the bias leaf's switched-capacitor tail node.
+Tighter charge tolerances stop less often; chgtol = 1e-16 ran every deck
+tried but took about twice the CPU time of 1e-15.
+
+Fix: the loop bench runs each deck with gear and chgtol = 1e-15, repeats a
+run that fails with trap and chgtol = 1e-15, and then with gear and
+chgtol = 1e-16, printing each change and counting the CPU time of the
+failed runs. The ring's frequency differed by about 0.1% between trap and
+gear at the same vc (two alignment runs), so every correction of the
+preset comes from runs of the same deck. This is a workaround for a
+simulator fault that was not isolated.
