@@ -72,15 +72,14 @@ BALANCE_START = 2e-9
 WINDOW = 40e-9
 SETTLE = 40e-9
 MAX_STEP = 5e-12
-# Integration settings, tried in this order on each deck.  Every one of them
-# has stopped some deck here with a time step too small (trap at 52.5 ns of
-# the closed loop, gear with chgtol = 1e-15 at 1.7 ns of the ring deck on
-# the bias leaf's tail node), and no setting has failed a deck that another
-# one ran, so a failed run is repeated with the next.  chgtol = 1e-16 is the
-# slowest, about twice gear with 1e-15.  See doc/notes/loop-integration.md.
-OPTIONS = ("method=gear rshunt=1e10 chgtol=1e-15",
-           "method=trap rshunt=1e10 chgtol=1e-15",
-           "method=gear rshunt=1e10 chgtol=1e-16")
+# Integration settings.  Trap stopped the closed loop with a time step too
+# small (at 52.5 ns, every time), and gear with chgtol = 1e-15 stopped the
+# ring decks on the bias leaf's tail node and on the reference pad, as did
+# trap with 1e-15; gear with 1e-16 ran those, at about twice the CPU time.
+# Each deck uses the setting that ran it, and a run that fails fails the
+# bench.  See doc/notes/loop-integration.md.
+OPTIONS = "method=gear rshunt=1e10 chgtol=1e-15"
+RING_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16"
 
 # Runs of the split (doc/notes/loop-cpu-time.md): beside the closed loop, a
 # run with a further STEP of phase error over STEP_CYCLES reference cycles.
@@ -268,7 +267,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def common(env, ring, ref_delay, bias_start="", options=OPTIONS[0]):
+def common(env, ring, ref_delay, bias_start="", options=OPTIONS):
     return {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "root": ROOT,
             "ring": ring, "ref_delay": f"{ref_delay:.6e}", "options": options,
             "max_step": f"{MAX_STEP:.3e}", "bias_start": bias_start}
@@ -316,28 +315,15 @@ def settled_bias(env, ref_delay, prefix, runs):
 
 
 def simulate(env, name, text, stop, nodes, runs):
-    """Run a deck, repeating a failed run with the next integration setting."""
-    if OPTIONS[0] not in text:
-        raise BenchError(f"{name}: the deck does not carry the first integration setting")
-    for number, options in enumerate(OPTIONS):
-        folder = Path(env["SIGNOFF_DIR"]) / (name if number == 0 else f"{name}_{number}")
-        cpu = 0.0
-        try:
-            _, cpu = spice.run(text.replace(OPTIONS[0], options), folder, name)
-            data = spice.read_wrdata(folder / (nodes[0] + ".dat"), nodes[1:])
-            spice.check_end(data["time"], stop, folder / f"{name}.sp")
-        except spice.SimulationError as error:
-            runs.append((f"{name} (failed)", stop, error.cpu or cpu))
-            lines = [line.strip() for line in str(error).splitlines() if line.strip()]
-            reason = next((line for line in lines if "too small" in line.lower()), lines[0] if lines else "")[-160:]
-            if number == len(OPTIONS) - 1:
-                raise
-            print(f"  {name}: {options} failed ({reason}); running again with {OPTIONS[number + 1]}",
-                  flush=True)
-            continue
-        runs.append((name, stop, cpu))
-        print(f"  {name}: {stop * 1e9:.0f} ns simulated with {options}, {cpu / 60:.1f} CPU minutes", flush=True)
-        return data
+    """Run a deck in its own folder; a failed run fails the bench."""
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    _, cpu = spice.run(text, folder, name)
+    data = spice.read_wrdata(folder / (nodes[0] + ".dat"), nodes[1:])
+    spice.check_end(data["time"], stop, folder / f"{name}.sp")
+    runs.append((name, stop, cpu))
+    options = next(line for line in text.splitlines() if line.startswith(".options")).split(None, 1)[1]
+    print(f"  {name}: {stop * 1e9:.0f} ns simulated with {options}, {cpu / 60:.1f} CPU minutes", flush=True)
+    return data
 
 
 def rising_edges(data, node, vdd, after=0.0, least=3):
@@ -361,7 +347,8 @@ def ring_frequencies(env, vdd, name, segments, runs):
             bits[bit].append(f"{start:.4e} {value} {start + HOLD - 20e-12:.4e} {value}")
     stop = len(segments) * HOLD
     bias_start = settled_bias(env, RING_REF_DELAY, "xbias", runs)
-    values = dict(common(env, "xring", RING_REF_DELAY, bias_start), stop=f"{stop:.6e}", control=" ".join(control),
+    values = dict(common(env, "xring", RING_REF_DELAY, bias_start, RING_OPTIONS), stop=f"{stop:.6e}",
+                  control=" ".join(control),
                   band0=" ".join(bits[0]), band1=" ".join(bits[1]), band2=" ".join(bits[2]))
     data = simulate(env, name, string.Template(RING_DECK).substitute(values), stop,
                     ["ring", "v(clk_out)"], runs)

@@ -22,10 +22,12 @@ updates, a divider edge, and the bias leaf's switched-capacitor tail node.
 Tighter charge tolerances stop less often; chgtol = 1e-16 ran every deck
 tried but took about twice the CPU time of 1e-15.
 
-Fix: the loop bench runs each deck with gear and chgtol = 1e-15, repeats a
-run that fails with trap and chgtol = 1e-15, and then with gear and
-chgtol = 1e-16, printing each change and counting the CPU time of the
-failed runs. The ring's frequency differed by about 0.1% between trap and
-gear at the same vc (two alignment runs), so every correction of the
-preset comes from runs of the same deck. This is a workaround for a
-simulator fault that was not isolated.
+Fix: each deck of the loop bench uses the setting that ran it: gear with
+chgtol = 1e-16 for the ring decks, gear with chgtol = 1e-15 for every other
+deck. A run that fails fails the bench; a first version that repeated a
+failed run with the next setting printed ngspice's message, and signoff
+rightly voided the figure for it (CI run of 2026-12-20). The ring's
+frequency differed by about 0.1% between trap and gear at the same vc (two
+alignment runs), so every correction of the preset comes from runs of the
+whole deck with one setting. This is a workaround for a simulator fault
+that was not isolated.
