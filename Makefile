@@ -7,7 +7,7 @@ KIT_CDL := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl
 LEAVES   := $(filter-out cells/kit/%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all venv netlist cosim test ring loop behav plots signoff ci clean
+.PHONY: all venv netlist cosim test ring loop behav plots signoff ci synth clean loop-whole divider-check
 
 all: netlist cosim
 
@@ -37,6 +37,20 @@ build/netlist/kitcells.spice: cells/kit/kitcells.py venv
 
 include rtl/cosim.mk
 
+# Generic synthesis of the control logic.  Any latch, and any warning that
+# rtl/synth_warnings.txt does not list with its reason, fails the target.
+YOSYS          ?= yosys
+SYNTH_SOURCES  := $(wildcard rtl/*.sv)
+SYNTH_WARNINGS := rtl/synth_warnings.txt
+SYNTH_SCRIPT   := read_slang -Wextra -Wconversion $(SYNTH_SOURCES) --top sinter_ctrl; \
+                  hierarchy -check -top sinter_ctrl; synth -top sinter_ctrl; check -assert; \
+                  select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch* t:$$adlatch t:$$sr; stat
+
+synth: venv
+	@mkdir -p build/synth
+	$(YOSYS) -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
+	$(PYTHON) rtl/synth_check.py build/synth/yosys.log $(SYNTH_WARNINGS)
+
 test: venv netlist
 	$(PYTHON) -m pytest -q tests
 
@@ -46,6 +60,14 @@ ring: venv netlist
 
 loop: venv netlist cosim
 	signoff sim signoff/sinter_tile.toml loop --corner tt
+
+# Whole transistor loop at tt, settling from a phase error (not run in CI)
+loop-whole: venv netlist cosim
+	$(PYTHON) benches/loop_whole.py
+
+# Divider periods against their commanded ratios at every corner (not run in CI)
+divider-check: venv netlist
+	$(PYTHON) benches/divider_check.py
 
 # Behavioural loop with the modulator RTL
 behav: venv cosim
