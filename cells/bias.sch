@@ -21,25 +21,25 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {tail, about 1 uA, long for a flat current} 30 34 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 260 0 0 0 {name=NN1 model=nmos_lvt nfin=1 l=20n extra="m=16"}
+C {kit/nmos_lvt.sym} 260 0 0 0 {name=NN1 model=nmos_lvt nfin=1 l=20n extra="m=64"}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=d}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=t}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {pair, 16 units against offset} 290 34 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 520 0 0 0 {name=NN2 model=nmos_lvt nfin=1 l=20n extra="m=16"}
+T {pair, 64 units against offset} 290 34 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 520 0 0 0 {name=NN2 model=nmos_lvt nfin=1 l=20n extra="m=64"}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=g}
 C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=t}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {pair, 16 units against offset} 550 34 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 780 0 0 0 {name=NP3 model=pmos_lvt nfin=1 l=160n extra="m=4"}
+T {pair, 64 units against offset} 550 34 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 780 0 0 0 {name=NP3 model=pmos_lvt nfin=1 l=160n extra="m=64"}
 C {lab_pin.sym} 800 30 0 1 {name=l13 sig_type=std_logic lab=d}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=d}
 C {lab_pin.sym} 800 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {long, sits near the level of g} 810 34 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 1040 0 0 0 {name=NP4 model=pmos_lvt nfin=1 l=160n extra="m=4"}
+C {kit/pmos_lvt.sym} 1040 0 0 0 {name=NP4 model=pmos_lvt nfin=1 l=160n extra="m=64"}
 C {lab_pin.sym} 1060 30 0 1 {name=l17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1060 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
@@ -91,12 +91,12 @@ C {lab_pin.sym} -20 360 0 0 {name=l48 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 390 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 360 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {start-up boost} 30 394 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 260 360 0 0 {name=NPA model=pmos_lvt nfin=1 l=160n extra="m=100"}
-C {lab_pin.sym} 280 390 0 1 {name=l51 sig_type=std_logic lab=a}
+C {kit/pmos_lvt.sym} 260 360 0 0 {name=NPA model=pmos_lvt nfin=1 l=160n extra="m=1600"}
+C {lab_pin.sym} 280 390 0 1 {name=l51 sig_type=std_logic lab=a_c}
 C {lab_pin.sym} 240 360 0 0 {name=l52 sig_type=std_logic lab=g}
 C {lab_pin.sym} 280 330 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 360 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {100 units for about 5% mismatch} 290 394 0 0 0.2 0.2 {}
+T {1600 units, about 1.3% mismatch} 290 394 0 0 0.2 0.2 {}
 C {kit/res.sym} 520 360 0 0 {name=RREF value=77.5k}
 C {lab_pin.sym} 520 330 0 0 {name=l55 sig_type=std_logic lab=a}
 C {lab_pin.sym} 520 390 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -133,20 +133,20 @@ C {lab_pin.sym} 500 540 0 0 {name=l74 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 540 510 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 540 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {clock inverter} 550 574 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 780 540 0 0 {name=NPC model=pmos_lvt nfin=1 l=160n extra="m=100"}
-C {lab_pin.sym} 800 570 0 1 {name=l77 sig_type=std_logic lab=icp}
+C {kit/pmos_lvt.sym} 780 540 0 0 {name=NPC model=pmos_lvt nfin=1 l=160n extra="m=1600"}
+C {lab_pin.sym} 800 570 0 1 {name=l77 sig_type=std_logic lab=icp_c}
 C {lab_pin.sym} 760 540 0 0 {name=l78 sig_type=std_logic lab=g}
 C {lab_pin.sym} 800 510 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 540 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {10 uA, copy of NPA} 810 574 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 1040 540 0 0 {name=NPL model=pmos_lvt nfin=1 l=160n extra="m=200"}
-C {lab_pin.sym} 1060 570 0 1 {name=l81 sig_type=std_logic lab=ilim}
+C {kit/pmos_lvt.sym} 1040 540 0 0 {name=NPL model=pmos_lvt nfin=1 l=160n extra="m=3200"}
+C {lab_pin.sym} 1060 570 0 1 {name=l81 sig_type=std_logic lab=ilim_c}
 C {lab_pin.sym} 1020 540 0 0 {name=l82 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1060 510 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 540 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {20 uA, twice NPA} 1070 574 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 1300 540 0 0 {name=NPR model=pmos_lvt nfin=1 l=160n extra="m=200"}
-C {lab_pin.sym} 1320 570 0 1 {name=l85 sig_type=std_logic lab=iring}
+C {kit/pmos_lvt.sym} 1300 540 0 0 {name=NPR model=pmos_lvt nfin=1 l=160n extra="m=3200"}
+C {lab_pin.sym} 1320 570 0 1 {name=l85 sig_type=std_logic lab=iring_c}
 C {lab_pin.sym} 1280 540 0 0 {name=l86 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1320 510 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 540 0 1 {name=l88 sig_type=std_logic lab=vdd}
@@ -185,3 +185,36 @@ C {kit/res.sym} 0 900 0 0 {name=R4 value=44k}
 C {lab_pin.sym} 0 870 0 0 {name=l107 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 0 930 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {0.22 of 0.7 V} 30 934 0 0 0.2 0.2 {}
+T {Output cascodes: every mirror sees the same drain voltage, so icp does not follow the pump's input diode} 0 1040 0 0 0.3 0.3 {}
+C {kit/pmos_lvt.sym} 260 1120 0 0 {name=NCA model=pmos_lvt nfin=1 l=160n extra="m=100"}
+C {lab_pin.sym} 280 1150 0 1 {name=l109 sig_type=std_logic lab=a}
+C {lab_pin.sym} 240 1120 0 0 {name=l110 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 280 1090 0 1 {name=l111 sig_type=std_logic lab=a_c}
+C {lab_pin.sym} 280 1120 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {cascode of NPA} 290 1154 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 520 1120 0 0 {name=NCC model=pmos_lvt nfin=1 l=160n extra="m=100"}
+C {lab_pin.sym} 540 1150 0 1 {name=l113 sig_type=std_logic lab=icp}
+C {lab_pin.sym} 500 1120 0 0 {name=l114 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 540 1090 0 1 {name=l115 sig_type=std_logic lab=icp_c}
+C {lab_pin.sym} 540 1120 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {cascode of NPC} 550 1154 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 780 1120 0 0 {name=NCL model=pmos_lvt nfin=1 l=160n extra="m=200"}
+C {lab_pin.sym} 800 1150 0 1 {name=l117 sig_type=std_logic lab=ilim}
+C {lab_pin.sym} 760 1120 0 0 {name=l118 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 800 1090 0 1 {name=l119 sig_type=std_logic lab=ilim_c}
+C {lab_pin.sym} 800 1120 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {cascode of NPL} 810 1154 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 1040 1120 0 0 {name=NCR model=pmos_lvt nfin=1 l=160n extra="m=200"}
+C {lab_pin.sym} 1060 1150 0 1 {name=l121 sig_type=std_logic lab=iring}
+C {lab_pin.sym} 1020 1120 0 0 {name=l122 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1060 1090 0 1 {name=l123 sig_type=std_logic lab=iring_c}
+C {lab_pin.sym} 1060 1120 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {cascode of NPR} 1070 1154 0 0 0.2 0.2 {}
+C {kit/res.sym} 1300 1120 0 0 {name=RCAS value=100k}
+C {lab_pin.sym} 1300 1090 0 0 {name=l125 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 1300 1150 0 0 {name=l126 sig_type=std_logic lab=vcas}
+T {keeps the kick of node a off vlo and the outputs} 1330 1154 0 0 0.2 0.2 {}
+C {kit/cap.sym} 1560 1120 0 0 {name=CCAS value=1p}
+C {lab_pin.sym} 1560 1090 0 0 {name=l127 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1560 1150 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {100 ns with RCAS} 1590 1154 0 0 0.2 0.2 {}

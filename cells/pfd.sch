@@ -130,6 +130,18 @@ C {lab_pin.sym} 3120 290 2 0 {name=l74 sig_type=std_logic lab=up_y}
 C {lab_pin.sym} 3120 230 2 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3120 260 2 0 {name=l76 sig_type=std_logic lab=vdd}
 T {1 fin: weak, clear overrides it} 3065 300 0 0 0.15 0.15 {}
+C {kit/nmos_lvt.sym} 3400 260 0 0 {name=Nup_hold_q model=nmos_lvt nfin=1 l=160n}
+C {lab_pin.sym} 3380 260 0 0 {name=l233 sig_type=std_logic lab=up_qb}
+C {lab_pin.sym} 3420 230 2 0 {name=l234 sig_type=std_logic lab=up_y}
+C {lab_pin.sym} 3420 290 2 0 {name=l235 sig_type=std_logic lab=up_hold}
+C {lab_pin.sym} 3420 260 2 0 {name=l236 sig_type=std_logic lab=vss}
+T {1 fin, long: holds y low after a reset while the clock stays high} 3365 300 0 0 0.15 0.15 {}
+C {kit/nmos_lvt.sym} 3700 260 0 0 {name=Nup_hold_clk model=nmos_lvt nfin=1 l=160n}
+C {lab_pin.sym} 3680 260 0 0 {name=l237 sig_type=std_logic lab=clk_ref}
+C {lab_pin.sym} 3720 230 2 0 {name=l238 sig_type=std_logic lab=up_hold}
+C {lab_pin.sym} 3720 290 2 0 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3720 260 2 0 {name=l240 sig_type=std_logic lab=vss}
+T {1 fin, long: off while the clock is low, so precharge wins} 3665 300 0 0 0.15 0.15 {}
 T {Up outputs} 60 430 0 0 0.3 0.3 {}
 C {kit/nmos_lvt.sym} 100 520 0 0 {name=Nup_q_n model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 80 520 0 0 {name=l77 sig_type=std_logic lab=up_qb}
@@ -246,6 +258,18 @@ C {lab_pin.sym} 3120 810 2 0 {name=l150 sig_type=std_logic lab=dn_y}
 C {lab_pin.sym} 3120 750 2 0 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3120 780 2 0 {name=l152 sig_type=std_logic lab=vdd}
 T {1 fin: weak, clear overrides it} 3065 820 0 0 0.15 0.15 {}
+C {kit/nmos_lvt.sym} 3400 780 0 0 {name=Ndn_hold_q model=nmos_lvt nfin=1 l=160n}
+C {lab_pin.sym} 3380 780 0 0 {name=l241 sig_type=std_logic lab=dn_qb}
+C {lab_pin.sym} 3420 750 2 0 {name=l242 sig_type=std_logic lab=dn_y}
+C {lab_pin.sym} 3420 810 2 0 {name=l243 sig_type=std_logic lab=dn_hold}
+C {lab_pin.sym} 3420 780 2 0 {name=l244 sig_type=std_logic lab=vss}
+T {1 fin, long: holds y low after a reset while the clock stays high} 3365 820 0 0 0.15 0.15 {}
+C {kit/nmos_lvt.sym} 3700 780 0 0 {name=Ndn_hold_clk model=nmos_lvt nfin=1 l=160n}
+C {lab_pin.sym} 3680 780 0 0 {name=l245 sig_type=std_logic lab=clk_div}
+C {lab_pin.sym} 3720 750 2 0 {name=l246 sig_type=std_logic lab=dn_hold}
+C {lab_pin.sym} 3720 810 2 0 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3720 780 2 0 {name=l248 sig_type=std_logic lab=vss}
+T {1 fin, long: off while the clock is low, so precharge wins} 3665 820 0 0 0.15 0.15 {}
 T {Down outputs} 60 950 0 0 0.3 0.3 {}
 C {kit/nmos_lvt.sym} 100 1040 0 0 {name=Ndn_q_n model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 80 1040 0 0 {name=l153 sig_type=std_logic lab=dn_qb}
