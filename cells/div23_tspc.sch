@@ -43,18 +43,18 @@ C {lab_pin.sym} 1480 -30 2 0 {name=l18 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1480 30 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {2 fins: lone pull-down} 1485 40 0 0 0.15 0.15 {}
-C {kit/nmos_lvt.sym} 100 220 0 0 {name=Na1_nm model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 80 220 0 0 {name=l21 sig_type=std_logic lab=modout}
+C {kit/nmos_lvt.sym} 100 220 0 0 {name=Na1_np model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 80 220 0 0 {name=l21 sig_type=std_logic lab=p}
 C {lab_pin.sym} 120 190 2 0 {name=l22 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 120 250 2 0 {name=l23 sig_type=std_logic lab=a1_z}
 C {lab_pin.sym} 120 220 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {2 fins: two-high stack} 125 260 0 0 0.15 0.15 {}
-C {kit/nmos_lvt.sym} 440 220 0 0 {name=Na1_np model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 420 220 0 0 {name=l25 sig_type=std_logic lab=p}
+T {p next to node: a1_z stays low} 125 260 0 0 0.15 0.15 {}
+C {kit/nmos_lvt.sym} 440 220 0 0 {name=Na1_nm model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 420 220 0 0 {name=l25 sig_type=std_logic lab=modout}
 C {lab_pin.sym} 460 190 2 0 {name=l26 sig_type=std_logic lab=a1_z}
 C {lab_pin.sym} 460 250 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 220 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {2 fins: two-high stack} 465 260 0 0 0.15 0.15 {}
+T {modout at the foot: grounds a1_z} 465 260 0 0 0.15 0.15 {}
 C {kit/pmos_lvt.sym} 780 220 0 0 {name=Na2_pc model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 760 220 0 0 {name=l29 sig_type=std_logic lab=fin}
 C {lab_pin.sym} 800 250 2 0 {name=l30 sig_type=std_logic lab=a2}

@@ -10,87 +10,89 @@ C {ipin.sym} -300 40 0 0 {name=p2 lab=upb}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=dn}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=dnb}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=aux_en}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=trim0}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=trim1}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=trim2}
-C {ipin.sym} -300 320 0 0 {name=p9 lab=ibias}
-C {iopin.sym} -300 360 0 0 {name=p10 lab=vc}
-C {iopin.sym} -300 400 0 0 {name=p11 lab=vx}
-C {iopin.sym} -300 440 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -300 480 0 0 {name=p13 lab=vss}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=cal}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=trim0}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=trim1}
+C {ipin.sym} -300 320 0 0 {name=p9 lab=trim2}
+C {ipin.sym} -300 360 0 0 {name=p10 lab=ibias}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=vc}
+C {iopin.sym} -300 440 0 0 {name=p12 lab=vx}
+C {iopin.sym} -300 480 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -300 520 0 0 {name=p14 lab=vss}
 T {Reference and trim mirror} 0 -90 0 0 0.4 0.4 {}
+T {The legs and the source gate diode have four times the units and the current that the sources alone would need, so each of their threshold draws counts half as much. NREF keeps its 10 nA unit because the level buffer in the lpf leaf mirrors it.} 0 -50 0 0 0.2 0.2 {}
 C {kit/nmos_lvt.sym} 0 0 0 0 {name=NREF model=nmos_lvt nfin=1 l=5120n extra="m=1000"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {1000 long units: 10 nA each, low offset} 30 34 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 300 0 0 0 {name=NLEG0 model=nmos_lvt nfin=1 l=5120n extra="m=1555"}
+C {kit/nmos_lvt.sym} 300 0 0 0 {name=NLEG0 model=nmos_lvt nfin=1 l=5120n extra="m=6158"}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {base leg, 1.555 times the reference} 330 34 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 600 0 0 0 {name=NLEG1 model=nmos_lvt nfin=1 l=5120n extra="m=394"}
+T {base leg, 6.158 times the reference} 330 34 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 600 0 0 0 {name=NLEG1 model=nmos_lvt nfin=1 l=5120n extra="m=1560"}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {trim1 leg, 0.253 of the base} 630 34 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 900 0 0 0 {name=NSW1 model=nmos_lvt nfin=4 l=20n}
+C {kit/nmos_lvt.sym} 900 0 0 0 {name=NSW1 model=nmos_lvt nfin=4 l=20n extra="m=4"}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {4 fins: a few mV at 10 uA} 930 34 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 1200 0 0 0 {name=NLEG2 model=nmos_lvt nfin=1 l=5120n extra="m=890"}
+T {4 x 4 fins: a few mV at the leg current} 930 34 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 1200 0 0 0 {name=NLEG2 model=nmos_lvt nfin=1 l=5120n extra="m=3524"}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {trim2 leg, 0.572 of the base} 1230 34 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 1500 0 0 0 {name=NSW2 model=nmos_lvt nfin=4 l=20n}
+C {kit/nmos_lvt.sym} 1500 0 0 0 {name=NSW2 model=nmos_lvt nfin=4 l=20n extra="m=4"}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {4 fins: a few mV at 10 uA} 1530 34 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 0 200 0 0 {name=NLEG12 model=nmos_lvt nfin=1 l=5120n extra="m=225"}
+T {4 x 4 fins: a few mV at the leg current} 1530 34 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 0 200 0 0 {name=NLEG12 model=nmos_lvt nfin=1 l=5120n extra="m=891"}
 C {lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=leg12}
 C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {product leg, on with trim1 and trim2} 30 234 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 300 200 0 0 {name=NSW12A model=nmos_lvt nfin=4 l=20n}
+C {kit/nmos_lvt.sym} 300 200 0 0 {name=NSW12A model=nmos_lvt nfin=4 l=20n extra="m=4"}
 C {lab_pin.sym} 320 170 0 1 {name=l29 sig_type=std_logic lab=leg12_mid}
 C {lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 320 230 0 1 {name=l31 sig_type=std_logic lab=leg12}
 C {lab_pin.sym} 320 200 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {series pair makes the AND} 330 234 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 600 200 0 0 {name=NSW12B model=nmos_lvt nfin=4 l=20n}
+C {kit/nmos_lvt.sym} 600 200 0 0 {name=NSW12B model=nmos_lvt nfin=4 l=20n extra="m=4"}
 C {lab_pin.sym} 620 170 0 1 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 620 230 0 1 {name=l35 sig_type=std_logic lab=leg12_mid}
 C {lab_pin.sym} 620 200 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {series pair makes the AND} 630 234 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 900 200 0 0 {name=NPDIO model=pmos_lvt nfin=1 l=1280n extra="m=1000"}
+C {kit/pmos_lvt.sym} 900 200 0 0 {name=NPDIO model=pmos_lvt nfin=1 l=1280n extra="m=4000"}
 C {lab_pin.sym} 920 170 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 230 0 1 {name=l39 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 200 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {source gate line, pump unit density} 930 234 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 1200 200 0 0 {name=NPDIO0 model=pmos_lvt nfin=1 l=1280n extra="m=119"}
+C {kit/pmos_lvt.sym} 1200 200 0 0 {name=NPDIO0 model=pmos_lvt nfin=1 l=1280n extra="m=476"}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 230 0 1 {name=l43 sig_type=std_logic lab=diode0}
 C {lab_pin.sym} 1220 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {adds 0.119 while trim0 is low} 1230 234 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 1500 200 0 0 {name=NSW0 model=pmos_lvt nfin=4 l=20n}
+C {kit/pmos_lvt.sym} 1500 200 0 0 {name=NSW0 model=pmos_lvt nfin=4 l=20n extra="m=4"}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 sig_type=std_logic lab=diode0}
 C {lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 1520 230 0 1 {name=l47 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 200 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {4 fins, off while trim0 is high} 1530 234 0 0 0.2 0.2 {}
+T {4 x 4 fins, off while trim0 is high} 1530 234 0 0 0.2 0.2 {}
 T {Main pump} 0 450 0 0 0.4 0.4 {}
 C {kit/pmos_lvt.sym} 0 540 0 0 {name=NMP model=pmos_lvt nfin=1 l=1280n extra="m=2000"}
 C {lab_pin.sym} 20 510 0 1 {name=l49 sig_type=std_logic lab=vdd}
@@ -100,10 +102,10 @@ C {lab_pin.sym} 20 540 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {40 uA in 2000 units: 1% sigma} 30 574 0 0 0.2 0.2 {}
 C {kit/pmos_lvt.sym} 300 540 0 0 {name=NMPS model=pmos_lvt nfin=24 l=20n extra="m=4"}
 C {lab_pin.sym} 320 510 0 1 {name=l53 sig_type=std_logic lab=msrc}
-C {lab_pin.sym} 280 540 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 540 0 0 {name=l54 sig_type=std_logic lab=cal_gate}
 C {lab_pin.sym} 320 570 0 1 {name=l55 sig_type=std_logic lab=msrc_sw}
 C {lab_pin.sym} 320 540 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {matches the auxiliary enable switch} 330 574 0 0 0.2 0.2 {}
+T {matches the auxiliary enable switch, opens with cal} 330 574 0 0 0.2 0.2 {}
 C {kit/pmos_lvt.sym} 600 540 0 0 {name=NMPO model=pmos_lvt nfin=8 l=20n extra="m=4"}
 C {lab_pin.sym} 620 510 0 1 {name=l57 sig_type=std_logic lab=msrc_sw}
 C {lab_pin.sym} 580 540 0 0 {name=l58 sig_type=std_logic lab=upb}
@@ -214,42 +216,43 @@ C {lab_pin.sym} 1520 1310 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1280 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {static enable, small} 1530 1314 0 0 0.2 0.2 {}
 T {Replica branch} 0 1530 0 0 0.4 0.4 {}
-C {kit/pmos_lvt.sym} 0 1620 0 0 {name=NRP model=pmos_lvt nfin=1 l=1280n extra="m=2000"}
+T {Four times the main branch, so its draws move both sinks half as much.} 0 1570 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 0 1620 0 0 {name=NRP model=pmos_lvt nfin=1 l=1280n extra="m=8000"}
 C {lab_pin.sym} 20 1590 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1620 0 0 {name=l130 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1650 0 1 {name=l131 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 20 1620 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {copy of the main source} 30 1654 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 300 1620 0 0 {name=NRPS model=pmos_lvt nfin=24 l=20n extra="m=4"}
+T {four copies of the main source} 30 1654 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 300 1620 0 0 {name=NRPS model=pmos_lvt nfin=24 l=20n extra="m=16"}
 C {lab_pin.sym} 320 1590 0 1 {name=l133 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 280 1620 0 0 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1650 0 1 {name=l135 sig_type=std_logic lab=rsrc_sw}
 C {lab_pin.sym} 320 1620 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {copy of the series switch} 330 1654 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 600 1620 0 0 {name=NRPO model=pmos_lvt nfin=8 l=20n extra="m=4"}
+T {four copies of the series switch} 330 1654 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 600 1620 0 0 {name=NRPO model=pmos_lvt nfin=8 l=20n extra="m=16"}
 C {lab_pin.sym} 620 1590 0 1 {name=l137 sig_type=std_logic lab=rsrc_sw}
 C {lab_pin.sym} 580 1620 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1650 0 1 {name=l139 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 620 1620 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {copy of the closed output switch} 630 1654 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 900 1620 0 0 {name=NRN model=nmos_lvt nfin=1 l=2560n extra="m=2000"}
+T {four copies of the closed output switch} 630 1654 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 900 1620 0 0 {name=NRN model=nmos_lvt nfin=1 l=2560n extra="m=8000"}
 C {lab_pin.sym} 920 1590 0 1 {name=l141 sig_type=std_logic lab=rsnk}
 C {lab_pin.sym} 880 1620 0 0 {name=l142 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 1650 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1620 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {copy of the main sink} 930 1654 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 1200 1620 0 0 {name=NRNS model=nmos_lvt nfin=12 l=20n extra="m=4"}
+T {four copies of the main sink} 930 1654 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 1200 1620 0 0 {name=NRNS model=nmos_lvt nfin=12 l=20n extra="m=16"}
 C {lab_pin.sym} 1220 1590 0 1 {name=l145 sig_type=std_logic lab=rsnk_sw}
 C {lab_pin.sym} 1180 1620 0 0 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1650 0 1 {name=l147 sig_type=std_logic lab=rsnk}
 C {lab_pin.sym} 1220 1620 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {copy of the series switch} 1230 1654 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 1500 1620 0 0 {name=NRNO model=nmos_lvt nfin=4 l=20n extra="m=4"}
+T {four copies of the series switch} 1230 1654 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 1500 1620 0 0 {name=NRNO model=nmos_lvt nfin=4 l=20n extra="m=16"}
 C {lab_pin.sym} 1520 1590 0 1 {name=l149 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1480 1620 0 0 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 1650 0 1 {name=l151 sig_type=std_logic lab=rsnk_sw}
 C {lab_pin.sym} 1520 1620 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {copy of the closed output switch} 1530 1654 0 0 0.2 0.2 {}
+T {four copies of the closed output switch} 1530 1654 0 0 0.2 0.2 {}
 T {Sink servo} 0 1870 0 0 0.4 0.4 {}
 C {kit/pmos_lvt.sym} 0 1960 0 0 {name=NSVF model=pmos_lvt nfin=1 l=1280n extra="m=100"}
 C {lab_pin.sym} 20 1930 0 1 {name=l153 sig_type=std_logic lab=vdd}
@@ -412,3 +415,42 @@ C {kit/cap.sym} 0 3240 0 0 {name=CDUMP value=1p}
 C {lab_pin.sym} 0 3210 0 0 {name=l257 sig_type=std_logic lab=vdump}
 C {lab_pin.sym} 0 3270 0 0 {name=l258 sig_type=std_logic lab=vss}
 T {holds vdump through pulses} 30 3274 0 0 0.2 0.2 {}
+T {Calibration path} 0 3450 0 0 0.4 0.4 {}
+T {cal opens NMPS and takes the main source to vc through copies of its series and output switches.} 0 3490 0 0 0.2 0.2 {}
+T {NMPS takes its gate from an inverter rather than the port, because with its gate on a port held by an ideal source every transient stopped at once.} 0 3520 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 0 3600 0 0 {name=NMPCS model=pmos_lvt nfin=24 l=20n extra="m=4"}
+C {lab_pin.sym} 20 3570 0 1 {name=l259 sig_type=std_logic lab=msrc}
+C {lab_pin.sym} -20 3600 0 0 {name=l260 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 20 3630 0 1 {name=l261 sig_type=std_logic lab=cal_sw}
+C {lab_pin.sym} 20 3600 0 1 {name=l262 sig_type=std_logic lab=vdd}
+T {size of NMPS, so the source keeps the drain voltage of an up pulse} 30 3634 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 300 3600 0 0 {name=NMPCO model=pmos_lvt nfin=8 l=20n extra="m=4"}
+C {lab_pin.sym} 320 3570 0 1 {name=l263 sig_type=std_logic lab=cal_sw}
+C {lab_pin.sym} 280 3600 0 0 {name=l264 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 3630 0 1 {name=l265 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 320 3600 0 1 {name=l266 sig_type=std_logic lab=vdd}
+T {size of NMPO, always on, so cal_sw never floats} 330 3634 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 600 3600 0 0 {name=NCALINVP model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 620 3570 0 1 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 3600 0 0 {name=l268 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 620 3630 0 1 {name=l269 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 620 3600 0 1 {name=l270 sig_type=std_logic lab=vdd}
+T {static gate drive, as the aux_en inverter} 630 3634 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 900 3600 0 0 {name=NCALINVN model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 920 3570 0 1 {name=l271 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 880 3600 0 0 {name=l272 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 920 3630 0 1 {name=l273 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 3600 0 1 {name=l274 sig_type=std_logic lab=vss}
+T {static gate drive, as the aux_en inverter} 930 3634 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 1200 3600 0 0 {name=NCALGP model=pmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1220 3570 0 1 {name=l275 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 3600 0 0 {name=l276 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1220 3630 0 1 {name=l277 sig_type=std_logic lab=cal_gate}
+C {lab_pin.sym} 1220 3600 0 1 {name=l278 sig_type=std_logic lab=vdd}
+T {4 fins hold the NMPS gate near vss through switching} 1230 3634 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 1500 3600 0 0 {name=NCALGN model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1520 3570 0 1 {name=l279 sig_type=std_logic lab=cal_gate}
+C {lab_pin.sym} 1480 3600 0 0 {name=l280 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1520 3630 0 1 {name=l281 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 3600 0 1 {name=l282 sig_type=std_logic lab=vss}
+T {4 fins hold the NMPS gate near vss through switching} 1530 3634 0 0 0.2 0.2 {}

@@ -2,7 +2,9 @@
 
 * The ratio bits must settle within one fin period, less about 40 ps at tt,
 * after the fdiv rising edge, because every cell reads its p and ext on the
-* next fin rising edge or a later one in the same output cycle.
+* next fin rising edge or a later one in the same output cycle. That edge
+* also ends the fdiv pulse, and the first cell needs r0 to move only while
+* fdiv is high, so that its modout device grounds the stack below a1.
 * The TSPC cell has nodes that float at DC, so a deck holding this divider
 * needs .options rshunt=1e10 to find its operating point.
 .subckt divider fin fdiv r0 r1 r2 r3 e3 e4 vdd vss
