@@ -12,14 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import signals, spice  # noqa: E402
+from benches.loop import BEHAV, FRAC_STEPS, REFERENCE_HZ, VVP, ratio_code  # noqa: E402
 
-BEHAV = ROOT / "benches" / "behav"
-VVP = ROOT / "build" / "cosim" / "loop_logic.vvp"
 RUNS = ROOT / "build" / "behav"
 PLOT = ROOT / "doc" / "plots" / "behav_fraction_step.png"
 
-REFERENCE_HZ = 250e6
-FRAC_STEPS = 1 << 16
 VDD = 0.7
 STEP_TIME = 2e-6
 STOP_TIME = 4.5e-6
@@ -28,15 +25,6 @@ RELTOL = 1e-4
 WINDOW_CYCLES = 32
 SETTLE_PPM = 100.0
 AUX_DELAY = 28
-
-def ratio_code(ratio):
-    whole = int(np.floor(ratio))
-    frac = int(round((ratio - whole) * FRAC_STEPS))
-    if frac == FRAC_STEPS:
-        whole, frac = whole + 1, 0
-    if not 8 <= whole <= 16:
-        raise ValueError(f"integer part {whole} is outside 8 to 16")
-    return whole, frac
 
 
 def make_deck(start, target, aux_delay, restart):

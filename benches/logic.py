@@ -25,6 +25,10 @@ TRACE_S = 4e-6
 RELOCK_S = 10e-6
 MONITOR_CYCLES = 8
 TRIM_STEP = 1.116
+# Relative count step that the logic's gain calibration aims at, and the
+# step of the nominal model (40 uA x 3 kOhm x 1.0 per volt)
+GAIN_TARGET = 0.14
+NOMINAL_STEP = 0.12
 
 # Passive scale of each corner, and the levels as ratios of the supply
 PASSIVES = {"tt": 1.0, "ss": 1.2, "ff": 0.8}
@@ -466,7 +470,7 @@ def main():
     # steps past it, beyond. The gain count follows the main pump current, so
     # the need is set through it, on a ring whose K_VCO/f is 1.0 per volt.
     for code, past, succeed in ((0, 0.3, True), (0, 0.7, False), (7, 0.3, True), (7, 0.7, False)):
-        current = TRIM_STEP ** (3 - code + (past if code == 0 else -past))
+        current = GAIN_TARGET / NOMINAL_STEP * TRIM_STEP ** (3 - code + (past if code == 0 else -past))
         params = sim.nominal_params(f_ref=F_REF)
         for key in ("main_up", "main_dn", "aux_up", "aux_dn"):
             params["pump"][key] = [current * value for value in params["pump"][key]]

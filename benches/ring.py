@@ -50,18 +50,38 @@ def level_value(level, vdd):
     return vdd if level == "vdd" else level
 
 
+def level_starts(hold, levels=LEVELS, startup=STARTUP):
+    """Start and length of each level; hold is one length for all or one for each."""
+    holds = list(hold) if np.ndim(hold) else [hold] * len(levels)
+    if len(holds) != len(levels):
+        raise BenchError(f"{len(holds)} hold times for {len(levels)} levels")
+    if np.ndim(hold):
+        starts = list(startup + np.concatenate([[0.0], np.cumsum(holds[:-1])]))
+    else:
+        starts = [startup + index * hold for index in range(len(levels))]
+    return list(zip(starts, holds))
+
+
+def staircase(hold, levels=LEVELS, startup=STARTUP):
+    """PWL points of a control held at each level after startup, and the stop time."""
+    points = [f"0 {levels[0]}"]
+    spans = level_starts(hold, levels, startup)
+    for (previous, level), (begin, _) in zip(zip(levels, levels[1:]), spans[1:]):
+        value = "{vdd}" if level == "vdd" else level
+        points.append(f"{begin:.6g} {previous}")
+        points.append(f"{begin + 20e-12:.6g} {value}")
+    begin, length = spans[-1]
+    return points, float(f"{begin + length:.6g}")
+
+
+def band_sources(band):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    return "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits))
+
+
 def deck(band, env):
     hold, step = timing(band)
-    points = [f"0 {LEVELS[0]}"]
-    start = STARTUP + hold
-    for previous, level in zip(LEVELS, LEVELS[1:]):
-        value = "{vdd}" if level == "vdd" else level
-        points.append(f"{start:.6g} {previous}")
-        points.append(f"{start + 20e-12:.6g} {value}")
-        start += hold
-    stop = float(f"{start:.6g}")
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    band_sources = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits))
+    points, stop = staircase(hold)
     text = f"""ring tuning, band {band}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -71,7 +91,7 @@ def deck(band, env):
 Vdd vdd 0 {{vdd}}
 Iiring 0 iring {BIAS}
 Iilim 0 ilim {BIAS}
-{band_sources}
+{band_sources(band)}
 
 * control staircase
 Vctrl vctrl 0 pwl({' '.join(points)})
@@ -91,10 +111,27 @@ wrdata band{band}.txt v(outp) v(outn) i(vdd)
     return text, stop, hold
 
 
-def windows(hold):
-    for index in range(len(LEVELS)):
-        begin = STARTUP + index * hold
-        yield begin + (SETTLE if index else 0.0), begin + hold
+def windows(hold, levels=LEVELS, startup=STARTUP):
+    for index, (begin, length) in enumerate(level_starts(hold, levels, startup)):
+        yield begin + (SETTLE if index else 0.0), begin + length
+
+
+def level_frequencies(time, outp, outn, vdd, hold, band, levels=LEVELS, startup=STARTUP):
+    """Frequency at each level of the staircase, and the first and last edge it used."""
+    rising_p = signals.edges(time, outp, vdd / 2, "rise")
+    rising_n = signals.edges(time, outn, vdd / 2, "rise")
+    frequency, spans = [], []
+    for level, (low, high) in zip(levels, windows(hold, levels, startup)):
+        inside = rising_p[(rising_p > low) & (rising_p < high)]
+        if len(inside) < 3:
+            raise BenchError(f"band {band}, vctrl {level}: {len(inside)} edges on outp in the window")
+        value = signals.frequency(inside)
+        other = rising_n[(rising_n > low) & (rising_n < high)]
+        if len(other) < 3 or abs(signals.frequency(other) / value - 1) > 0.01:
+            raise BenchError(f"band {band}, vctrl {level}: outn does not follow outp")
+        frequency.append(value)
+        spans.append((inside[0], inside[-1]))
+    return np.array(frequency), spans
 
 
 def measure_band(band, env, vdd):
@@ -105,21 +142,12 @@ def measure_band(band, env, vdd):
     wave = spice.read_wrdata(folder / f"band{band}.txt", ["v(outp)", "v(outn)", "i(vdd)"])
     time = wave["time"]
     spice.check_end(time, stop, f"band {band}")
-    rising_p = signals.edges(time, wave["v(outp)"], vdd / 2, "rise")
-    rising_n = signals.edges(time, wave["v(outn)"], vdd / 2, "rise")
-    frequency, current = [], []
-    for level, (low, high) in zip(LEVELS, windows(hold)):
-        inside = rising_p[(rising_p > low) & (rising_p < high)]
-        if len(inside) < 3:
-            raise BenchError(f"band {band}, vctrl {level}: {len(inside)} edges on outp in the window")
-        value = signals.frequency(inside)
-        other = rising_n[(rising_n > low) & (rising_n < high)]
-        if len(other) < 3 or abs(signals.frequency(other) / value - 1) > 0.01:
-            raise BenchError(f"band {band}, vctrl {level}: outn does not follow outp")
-        span = (time >= inside[0]) & (time <= inside[-1])
-        frequency.append(value)
-        current.append(-np.trapezoid(wave["i(vdd)"][span], time[span]) / (inside[-1] - inside[0]))
-    return np.array(frequency), np.array(current), cpu
+    frequency, spans = level_frequencies(time, wave["v(outp)"], wave["v(outn)"], vdd, hold, band)
+    current = []
+    for first, last in spans:
+        span = (time >= first) & (time <= last)
+        current.append(-np.trapezoid(wave["i(vdd)"][span], time[span]) / (last - first))
+    return frequency, np.array(current), cpu
 
 
 def at(levels, values, voltage):

@@ -30,8 +30,9 @@ Findings on the plan
        line, and the auxiliary pump copies the same gate lines at 0.75.
        Budgets of 10% drift and 25% mismatch net, with units sized from
        gm/I at ss and vc = 0.5 V.
-     - pump bench, 32 seeds at 0.2, 0.35 and 0.5 V (pending, not built).
-       Replica servo built in the pump leaf.
+     - pump bench, 32 seeds at 0.2, 0.35 and 0.5 V, up and down events
+       apart, drift and mismatch printed apart (built). DR-1's synthetic
+       case is a pytest of the bench's own net-error code.
    * - DR-2
      - With the first filter (3.5 kOhm, 10.6 pF, 2.0 pF), passives at 0.8
        or 1.2, gain after trim 0.78 to 1.28 and 40% net error, the phase
@@ -40,8 +41,8 @@ Findings on the plan
      - Filter moved to R1 3.0 kOhm, C1 16 pF, C2 1.8 pF, R2 4 kOhm,
        C3 0.8 pF (4.1 MHz, 61 degrees nominal, at least 52.8 degrees over
        the grid). The model uses the worst seed's pump currents.
-     - model rows bw_low, bw_high and phase_margin at every corner (pending,
-       model not built). The filter leaf holds the new values.
+     - model rows bw_low, bw_high and phase_margin at every corner, with the
+       highest and lowest net-current seeds (built).
    * - DR-3
      - At ss with net error of -30 to -40% the slow pole near the zero gave
        1.85 to 2.1 us for a 2.0 to 4.0 GHz step, and a fixed auxiliary delay
@@ -49,15 +50,15 @@ Findings on the plan
      - medium
      - Net error held by DR-1. Auxiliary delay derived from the calibration
        counts and stored with each DVFS entry.
-     - model row settle, both directions and both band edges (pending).
+     - model row settle, both directions and both band edges (built).
    * - DR-4
      - A 1.33x span over 1.27x bottom steps leaves 4.7% overlap. A search
        at V_mid alone picks bands that need vc of 0.55 to 0.60 V.
      - high
      - Span at least 1.35x, bottom step at most 1.22x. Search at vc = 0.48 V
        for the lowest band that reaches the target, confirm at 0.22 V.
-     - ring bench, band by band at every corner (built). Band-search cases
-       in the logic bench (pending).
+     - ring bench, band by band at every corner. Band-search cases in the
+       logic bench on band tables shaped like tt, ss and ff (built).
    * - DR-5
      - A range-extension cell switched in at an arbitrary phase makes one
        period up to 8 input cycles short, so the loop locks about 3000 ppm
@@ -66,15 +67,18 @@ Findings on the plan
      - A cell switched out is held in its state just after firing its mod
        output. The divider model tracks each cell's phase.
      - limit bench with modulator sequences and directed 7/8 and 15/16 steps
-       on transistors (pending). The transistor loop at tt runs the real
-       divider through the MASH sequence.
+       on transistors (pending). Until then `make divider-check` counts every
+       period across 7/8 and 15/16 at tt, ss and ff (not in CI), and the
+       transistor loop runs check every divider period against its ratio.
+       The model's divider tracks each cell's state.
    * - DR-6
      - The modulator moves each divider edge by -2.1 to +2.2 VCO periods, so
        windows bounded by reference rising edges rarely agree 64 times in a
        row and lock is never flagged in fractional mode.
      - high
      - Count windows open and close on the reference's falling edge.
-     - logic bench at N = 12.8 and 8.5 (pending).
+     - logic bench at N = 12.8 and 8.5 (built), and the planted fault
+       fault_logic, which moves the windows to the rising edge.
    * - DR-7
      - With trim 4 = 1.0 and linear steps, a part at the edge of the spread
        needed 1.78 and was declared failed.
@@ -82,15 +86,15 @@ Findings on the plan
      - Geometric trim 1.116^(k - 3) from 0.72 to 1.55, K_VCO/f held to 0.9
        to 1.1 per volt and bias to 8%. Needs within half a step of an end
        code are clamped.
-     - logic bench cases at each end code (pending). Geometric trim built in
-       the pump leaf.
+     - logic bench cases just inside and just beyond each end code (built).
    * - DR-8
      - The modulator alone gives 2.8 ps at tt and up to 5.7 ps at ff, and
        pump mismatch folds its noise into the band (7 to 12 ps at ff).
      - medium
      - Budget redone at 6.5 ps worst, with the replica servo matching up
        and down. The model uses the worst seed's currents.
-     - model row jitter (pending).
+     - model row jitter (pending). The model bench already takes the worst
+       seeds' currents for its other rows.
    * - DR-9
      - A whole transistor loop needs 1.5 to 2.7 us simulated, 35 to 100
        minutes a corner, and the planned fallback compared the model with
@@ -102,23 +106,26 @@ Findings on the plan
        (doc/notes/loop-cpu-time.md), so the loop bench uses the split: a
        closed loop started near lock for freq_error_ppm and a ten-cycle
        step run against it for the count and sign, each printing its CPU
-       minutes (built). The behavioural settling run and the fraction step
-       for step_error_pct are pending with the model.
+       minutes. The loop bench now runs the split of R3-6 at every corner:
+       a settling run with a fitted behavioural ring and divider, and a
+       base run in lock on transistors with a phase twin and a 1%
+       reference-step twin, the latter compared with the model for
+       step_error_pct.
    * - DR-10
      - A stopped reference leaves lock at 1 and loss_of_lock at 0 while vc
        runs to 0.
      - medium
      - A reference monitor on the divider clock clears lock and sets
        loss_of_lock within four divider cycles.
-     - logic bench case with the reference stopped for 2 us (pending).
+     - logic bench case with the reference stopped for 2 us (built).
    * - DR-11
      - The divider domain can run at about 1 ns during a retune, not 4 ns,
        so a flow timed at the reference rate passes a design that fails.
      - medium
      - The divider domain is timed at 1 ns, and band and ratio change
        through one handshake.
-     - flow bench at 1 ns (pending), and a model assertion on the shortest
-       divider period (pending).
+     - flow bench at 1 ns (pending). The model asserts that the ring never
+       runs above the divider's measured maximum input (built).
 
 Second review of the plan
 -------------------------
@@ -166,7 +173,8 @@ the case stands on the pending list until that part and its test exist.
        leaf at each corner, its passives scaled, gives V_hi - V_lo of
        0.260 V at tt, 0.246 V at ss and 0.273 V at ff (scratch .op runs,
        schematic), against 0.191 to 0.337 V for levels made by a current
-       in a resistor. Band-edge cases pending with the logic bench.
+       in a resistor. The logic bench runs the band-edge cases on tables
+       shaped like tt, ss and ff.
    * - 3
      - Neither the detector nor the main pump can be turned off, so during
        the calibration counts the detector pumps into the forced node and
@@ -176,8 +184,8 @@ the case stands on the pending list until that part and its test exist.
        The calibration logic must hold it low while vc is forced and after
        cal_failed. The forced vc is to be measured on transistors with the
        pump, switch and bias connected.
-     - fixed in the PFD leaf. The forced-level measurement is pending with
-       the calibration bench.
+     - fixed in the PFD leaf. The forced-level bench measures vx at each
+       level on transistors with the detector held off (see R3-1).
    * - 4
      - A DVFS step small enough to keep every lock window equal (N = 12.8
        to 13.0 in one band) leaves lock set while the clock is 1.6% off.
@@ -185,7 +193,9 @@ the case stands on the pending list until that part and its test exist.
      - Clear lock when a frequency change is accepted, without setting
        loss_of_lock, restart the window count, and make the 64 windows
        last at least 2 us. Add a small-step case to the logic bench.
-     - open, listed: the lock detector is not built.
+     - fixed in the lock detector: an accepted change clears lock without
+       loss_of_lock, and lock needs 64 windows of eight reference cycles
+       (2.05 us). The logic bench runs the 12.8 to 13.0 step.
    * - 5
      - No transistor run switches the band while the ring runs, so a pulse
        made by charge sharing in the band bank, which the divider could
@@ -201,4 +211,105 @@ the case stands on the pending list until that part and its test exist.
      - medium
      - The model runs the highest and the lowest net-current seed at each
        corner and prints the worst of each row separately.
-     - open, listed: the model is not built.
+     - fixed: the model bench calibrates and computes each row with the
+       nominal pumps and with the highest and the lowest net-current seed
+       of the 32, and prints the worst of each.
+
+Third round, after the first loop
+---------------------------------
+
+The third round holds the cases raised against the first closed loop (its
+leaf netlists, loop deck, lock transient and CPU figures). Each case changed
+the plan or the design, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The force switch was fed by an ideal source on a top-level port, and
+       the bias leaf's V_hi, V_mid and V_lo went nowhere, so calibration
+       could not run on the IP alone.
+     - high
+     - The filter leaf holds a level selector (V_lo, V_mid, V_hi or the
+       test input vtest), a rail-to-rail buffer biased from the pump's
+       ibias line and the force switch, now on vx. The buffer senses vx
+       beyond the switch and is powered down with force_en low. The loop
+       bench presets vx through vtest and 1 kOhm.
+     - forced-level bench at tt, ss and ff (rows forced_level and
+       forced_sink). The buffer's offset with mismatch (about 0.85 mV
+       sigma in scratch runs) is not yet in a bench.
+   * - R3-2
+     - With supply-ratio levels the gain count saw K_VCO alone, so R1's
+       spread and the pump's own drift passed the trim.
+     - high
+     - The pump has a cal input that holds the main up source on into vc,
+       so the second count sees vc stepped by I_CPM R1 of the loop's own
+       pump and resistor. The RTL compares the relative count step with
+       0.14 x 1.116^(3 - k) for trim code k.
+     - forced-level bench row forced_step (the I_CPM R1 step on
+       transistors), the model rows bw_low, bw_high and phase_margin with
+       the RTL's calibration run in the model, and the logic bench's trim
+       cases.
+   * - R3-3
+     - At ss, -40 C and 0.735 V the top band falls short of 4.0 GHz, and at
+       ff, 125 C and 0.665 V the bottom band stays above 2.0 GHz.
+     - high
+     - Ring range at the crossings, or the drift cut.
+     - pending with the ring's range and drift. The model bench already
+       shows the low end at the ff corner itself: its row
+       model_calibration finds no band that brackets 2.0 GHz there.
+   * - R3-4
+     - V_mid follows the supply, so a part calibrated at 0.665 V and then
+       heated leaves too little room in vc for the ring's drift.
+     - high
+     - Bands about 1.155x apart, and the drift cut or tracked by the
+       logic.
+     - pending with the ring's range and drift. The logic bench runs the
+       case (calibrated at -40 C and 0.665 V, heated to 125 C) and lists
+       it as a miss.
+   * - R3-5
+     - The lock row could not tell an open loop, because the run started
+       within 100 ppm and 5 ps of its balance.
+     - high
+     - The settling run starts at least 1000 ppm and 100 ps from lock and
+       must settle both windows inside 100 ppm.
+     - loop bench, settling run at every corner (it fails below 1000 ppm or
+       100 ps at the start).
+   * - R3-6
+     - The whole loop settling on transistors needs 74 to 147 CPU minutes a
+       corner, past the CI budget.
+     - high
+     - The split at every corner, tt included, with one base run serving
+       both twins. The whole loop at tt is the make target loop-whole.
+     - loop bench CPU report of every run, and each closing note's CI time.
+       The transistor runs still take 30 to 44 CPU minutes a corner
+       against the 30 planned (doc/notes/loop-cpu.md).
+   * - R3-7
+     - A 20-cycle phase comparison cannot see the auxiliary pump or C1.
+     - high
+     - Compare vx as well as the phase, with the same mismatch seed in the
+       model and the transistors. The planted circuit fault that moves a
+       model row draws the auxiliary source at a quarter of the main.
+     - loop bench row agreement at every corner, and fault_circuit_model
+       against phase_margin. The row is met at tt and ff and missed at ss,
+       where the transistor loop answers as if its pump gain were about 20%
+       higher than the model's (doc/notes/loop-agreement-ss.md, pending).
+   * - R3-8
+     - The PFD's operating point gave NaN at -40 C, the filter's DC
+       solution was false at ff and cold, and the pump's ibias sat at
+       0.234 V at ff and hot, below the bias leaf's compliance.
+     - medium
+     - The PFD's floating node y has a hold device to vss. The filter's
+       nets had no DC path with the switch open (leakage set them), so
+       decks start with the switch closed or with .ic, and the rebuilt
+       leaf clamps every idle buffer node. The bias leaf's outputs have
+       cascodes, so icp no longer follows the pump's input voltage.
+     - pump bench at ff (PFD and bias), the filter leaf alone at ff and
+       -40 C through the forced-level bench's leaf mode, and the loop bench
+       at ss and ff.

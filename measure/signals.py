@@ -261,3 +261,59 @@ def window_errors_pattern(times, phase, target, period, start, length, count):
         coefficients = np.linalg.lstsq(np.vstack(columns).T, phase[inside], rcond=None)[0]
         errors.append(ppm(coefficients[0], target))
     return errors
+
+
+def window_errors_phase(times, phase, target, start, length, count):
+    """Frequency error in ppm of each window, from a straight-line fit of phase (cycles) sampled at times."""
+    times = np.asarray(times, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if times.shape != phase.shape or times.ndim != 1:
+        raise MeasureError("times and phase must be equal-length 1-D arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phase))):
+        raise MeasureError("times or phase hold NaN or infinite values")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must increase")
+    if length <= 0 or count < 1:
+        raise MeasureError("windows need a positive length and count")
+    errors = []
+    for number in range(count):
+        low = start + number * length
+        inside = (times >= low - 1e-15) & (times < low + length - 1e-15)
+        if np.count_nonzero(inside) < 3 or times[inside][-1] - times[inside][0] < 0.8 * length:
+            raise MeasureError(f"window {number} ({low:.4g} s) holds too few samples")
+        slope = np.polyfit(times[inside] - low, phase[inside], 1)[0]
+        errors.append(ppm(slope, target))
+    return errors
+
+
+def step_error_pct(measured, model):
+    """Largest difference of two step answers, as a percentage of the measured answer's peak."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or measured.shape != model.shape or len(measured) < 2:
+        raise MeasureError("step answers must be equal-length 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("step answers hold NaN or infinite values")
+    peak = np.max(np.abs(measured))
+    if peak == 0:
+        raise MeasureError("the measured step answer is zero throughout")
+    return float(np.max(np.abs(measured - model)) / peak * 100)
+
+
+def following(times, later, most):
+    """The first of the later times after each of times, which must come within most of it."""
+    times = np.asarray(times, dtype=float)
+    later = np.asarray(later, dtype=float)
+    if times.ndim != 1 or later.ndim != 1 or len(times) == 0:
+        raise MeasureError("following needs 1-D arrays and at least one time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(later))):
+        raise MeasureError("times hold NaN or infinite values")
+    if np.any(np.diff(later) <= 0):
+        raise MeasureError("later times must increase")
+    index = np.searchsorted(later, times, side="right")
+    if np.any(index >= len(later)):
+        raise MeasureError(f"no later time after {times[index >= len(later)][0]:.6g}")
+    found = later[index]
+    if np.any(found - times > most):
+        raise MeasureError(f"the next time after {times[found - times > most][0]:.6g} is more than {most:.3g} later")
+    return found

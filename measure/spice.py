@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 
 FATAL = re.compile(
-    r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
-    r"no convergence|could not find|unknown (subckt|model|device)|fatal).*$")
+    r"(?i)(error|aborted|timestep too small|singular matrix|"
+    r"no convergence|could not find|unknown (subckt|model|device)|fatal)")
 IGNORED = re.compile(r"(?i)(errors?\s*=\s*0|reltol|abstol|warning)")
+# Cheap first pass: a line that holds none of these words can't match FATAL
+KEYWORDS = ("error", "abort", "timestep", "singular", "convergence", "could not", "unknown", "fatal")
 
 
 class SimulationError(RuntimeError):
@@ -38,8 +40,14 @@ def corner_header():
 
 
 def fatal_lines(log):
-    return [match.group(0).strip() for match in FATAL.finditer(log)
-            if not IGNORED.search(match.group(0))]
+    # Search line by line, because a multiline pattern over a log of several
+    # megabytes of nodeset warnings took about a second a log
+    lines = []
+    for line in log.splitlines():
+        lower = line.lower()
+        if any(word in lower for word in KEYWORDS) and FATAL.search(line) and not IGNORED.search(line):
+            lines.append(line.strip())
+    return lines
 
 
 def run(deck, folder, name="run"):

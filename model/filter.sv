@@ -266,6 +266,19 @@ module filter (
       refreshed_vc = vc;
     end
 
+  // Node voltage at the present time. vc, vx and vctrl are published only
+  // at updates and refreshes, so a bench that samples them between pump
+  // pulses reads them here.
+  function automatic real node_now(input int node);
+    real tau;
+    tau = now_s() - start_s;
+    case (node)
+      0: return k0 + s0 * tau + p0 * $exp(rate1 * tau) + q0 * $exp(rate2 * tau);
+      1: return k1 + s1 * tau + p1 * $exp(rate1 * tau) + q1 * $exp(rate2 * tau);
+      default: return k2 + s2 * tau + p2 * $exp(rate1 * tau) + q2 * $exp(rate2 * tau);
+    endcase
+  endfunction
+
   // Set every node to one voltage, for a bench that starts near lock
   task automatic preset(input real voltage);
     update(1'b1, voltage);

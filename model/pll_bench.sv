@@ -98,8 +98,14 @@ module pll_bench;
   always @(posedge ref_clk)
     if (tracing)
       $display("edge time=%.9e phase=%.9e vc=%.6f vx=%.6f vctrl=%.6f", now_s(),
-               model.oscillator.phase_now(), model.loop_filter.vc, model.loop_filter.vx,
-               model.loop_filter.vctrl);
+               model.oscillator.phase_now(), model.loop_filter.node_now(0), model.loop_filter.node_now(1),
+               model.loop_filter.node_now(2));
+
+  // Half a reference period after each edge, where the pumps are quiet
+  always @(negedge ref_clk)
+    if (tracing)
+      $display("half time=%.9e vc=%.9f vx=%.9f vctrl=%.9f", now_s(), model.loop_filter.node_now(0),
+               model.loop_filter.node_now(1), model.loop_filter.node_now(2));
 
   always @(posedge model.fdiv)
     if (tracing)

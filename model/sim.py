@@ -167,7 +167,7 @@ def compile_model(folder, files=None):
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 WORD = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
-KINDS = {"flag", "state", "count", "edge", "div", "read", "until", "mark", "assert", "failure", "done"}
+KINDS = {"flag", "state", "count", "edge", "half", "div", "read", "until", "mark", "assert", "failure", "done"}
 
 
 def _value(text):
@@ -468,10 +468,15 @@ def reference_step(params, scenario, folder, name="reference_step"):
             raise ModelError(f"{name}: {len(edges)} reference edges after the step, {cycles} needed", output)
         times = np.array([record["time"] for record in edges])
         nearest = divider[np.abs(divider[None, :] - times[:, None]).argmin(axis=1)]
+        halves = np.array([record["time"] for record in output["half"]])
+        following = np.searchsorted(halves, times, side="right")
+        if len(halves) == 0 or following[-1] >= len(halves) or np.any(halves[following] - times > 0.75 * period):
+            raise ModelError(f"{name}: no sample half a period after every reference edge", output)
         prefix = "" if label == "step" else "base_"
         result[prefix + "time"] = times - step_time
         result[prefix + "phase_error_s"] = nearest - times
-        result[prefix + "vx"] = np.array([record["vx"] for record in edges])
+        result[prefix + "vx"] = np.array([output["half"][index]["vx"] for index in following])
+        result[prefix + "vx_edge"] = np.array([record["vx"] for record in edges])
     result["delta_phase_s"] = result["phase_error_s"] - result["base_phase_error_s"]
     result["delta_vx"] = result["vx"] - result["base_vx"]
     result["output"] = runs["step"]
@@ -496,7 +501,7 @@ def run(params, scenario, folder):
     | calibrate | ratio, aux_delay (0 derives it) | band, trim, aux_delay, cal_done, cal_failed, counts, cal_time_s |
     | lock | ratio, hold_s, lock_timeout_s | as calibrate, and locked, lock_time_s (from start), lock_held, loss_of_lock, freq_error_ppm, window_error_ppm |
     | dvfs_step | from, to: entries of ratio, band, trim, aux_delay; run_s, settle_s | settle_s (to 100 ppm from the request, None if never), settled, trace (time from the request, error_ppm), lock_dropped, lock_return_s, loss_of_lock |
-    | reference_step | ratio, band, trim, aux_delay, step (fraction), at_s, cycles, settle_s, hold_s | time, phase_error_s (divider edge less reference edge) and vx at each reference edge after the step, the same of a base run without the step (base_...), and delta_phase_s, delta_vx |
+    | reference_step | ratio, band, trim, aux_delay, step (fraction), at_s, cycles, settle_s, hold_s | time, phase_error_s (divider edge less reference edge) at each of cycles reference edges from the step, vx half a period after each (vx) and at it (vx_edge), the same of a base run without the step (base_...), and delta_phase_s, delta_vx |
 
     An entry's aux_delay of 0 leaves the auxiliary pump to the logic's own
     delay, which is one reference cycle until a calibration has run, so a

@@ -79,13 +79,17 @@ module loop_sequencer #(
   localparam int TARGET_SHIFT = 19 - GATE_LOG2;
   localparam int SETTLE_BITS  = $clog2(SETTLE_CYCLES + 1);
 
-  // Gain boundaries between trim codes, 0.12 x 1.116^(3.5 - j) in units of
+  // Gain boundaries between trim codes, 0.14 x 1.116^(3.5 - j) in units of
   // 2^-16 of relative count step. Code j is picked between boundaries j and
   // j + 1, and a gain outside boundaries 0 to 8 lies more than half a step
-  // beyond an end code.
+  // beyond an end code. The target lies above the 0.12 of a nominal part
+  // (40 uA, 3 kOhm, 1.0 per volt) because the bandwidth must hold at 0.2 and
+  // 0.5 V, where K_VCO/f departs from its value at V_mid, where the gain is
+  // counted. At 0.14 the least and greatest bandwidths over the corners lie
+  // about equally far inside 3 to 6 MHz in ratio terms.
   localparam logic [9*16-1:0] GAIN_BOUNDARY = {
-    16'd4799, 16'd5356, 16'd5977, 16'd6671, 16'd7444,
-    16'd8308, 16'd9272, 16'd10347, 16'd11547
+    16'd5599, 16'd6249, 16'd6973, 16'd7782, 16'd8685,
+    16'd9693, 16'd10817, 16'd12072, 16'd13472
   };
 
   typedef enum logic [3:0] {

@@ -5,7 +5,7 @@ import pytest
 
 from measure import signals
 from measure.signals import MeasureError
-from model import linear_loop
+from model import linear_loop, spur
 
 REFERENCE_HZ = 250e6
 
@@ -107,3 +107,140 @@ def test_phase_at_reference_edges():
     assert signals.phase_at(edges, [0.0, 10 / 3.2e9, 10.5 / 3.2e9]) == pytest.approx([0.0, 10.0, 10.5])
     with pytest.raises(MeasureError):
         signals.phase_at(edges, [200 / 3.2e9])
+
+
+# Open-loop gain, bandwidth and phase margin
+
+def test_plan_loop_gives_its_bandwidth_and_margin():
+    print("plan loop: R1 3.0k, C1 16p, C2 1.8p, R2 4k, C3 0.8p, 40 uA, alpha 0.75, 1.0 per volt")
+    figures = linear_loop.loop_figures(linear_loop.NOMINAL, REFERENCE_HZ)
+    print(f"{figures['bandwidth_hz'] / 1e6:.3f} MHz, {figures['margin_deg']:.2f} degrees, "
+          f"closed loop {figures['closed_hz'] / 1e6:.2f} MHz")
+    assert figures["bandwidth_hz"] == pytest.approx(4.1e6, rel=0.02)
+    assert figures["margin_deg"] == pytest.approx(61.0, abs=1.0)
+    assert figures["closed_hz"] > figures["bandwidth_hz"]
+
+
+def test_main_pump_alone_has_the_plan_margin():
+    print("plan loop with the auxiliary pump off: about 35 degrees")
+    _, margin = linear_loop.unity_gain(dict(linear_loop.NOMINAL, alpha=0.0), REFERENCE_HZ)
+    assert margin == pytest.approx(35.0, abs=1.5)
+
+
+def single_pump(ratio=13.93, reference_hz=REFERENCE_HZ):
+    """A second-order single-pump loop whose crossover sits at the geometric mean of zero and pole.
+
+    With tau_z / tau_p = (2 + sqrt 3)^2 the margin there is exactly 60 degrees,
+    less the half-period sampling delay."""
+    r1, c1 = 10e3, 100e-12
+    c2 = c1 / (ratio - 1)
+    tau_z, tau_p = r1 * c1, r1 * c1 * c2 / (c1 + c2)
+    crossover = 1 / np.sqrt(tau_z * tau_p)
+    kvco_over_n = reference_hz * 1.0
+    current = crossover ** 2 * (c1 + c2) / (np.sqrt(ratio) * kvco_over_n)
+    values = dict(icp=current, alpha=0.0, r1=r1, c1=c1, c2=c2, r2=4e3, c3=0.0, kvco_per_volt=1.0)
+    return values, crossover
+
+
+def test_single_pump_known_answer():
+    values, crossover = single_pump()
+    delay = np.degrees(crossover / (2 * REFERENCE_HZ))
+    print(f"crossover {crossover / 2 / np.pi / 1e3:.1f} kHz, margin 60 less {delay:.2f} degrees of sampling delay")
+    bandwidth, margin = linear_loop.unity_gain(values, REFERENCE_HZ)
+    assert bandwidth == pytest.approx(crossover / (2 * np.pi), rel=1e-4)
+    assert margin == pytest.approx(60.0 - delay, abs=0.05)
+
+
+def test_doubled_gain_moves_the_crossover():
+    values, crossover = single_pump()
+    bandwidth, _ = linear_loop.unity_gain(dict(values, icp=2 * values["icp"]), REFERENCE_HZ)
+    assert bandwidth > 1.3 * crossover / (2 * np.pi)
+
+
+def test_second_order_closed_loop_bandwidth():
+    print("type-2 loop with zeta = 0.707 and no delay: -3 dB at 2.058 omega_n")
+    reference_hz = 1e12
+    c1, omega_n, zeta = 100e-12, 2 * np.pi * 1e6, 0.7071
+    values = dict(icp=omega_n ** 2 * c1 / reference_hz, alpha=0.0, r1=2 * zeta / (omega_n * c1), c1=c1,
+                  c2=1e-21, r2=1.0, c3=0.0, kvco_per_volt=1.0)
+    expected = omega_n * np.sqrt(2 + np.sqrt(5)) / (2 * np.pi)
+    assert linear_loop.closed_loop_bandwidth(values, reference_hz) == pytest.approx(expected, rel=2e-3)
+
+
+def test_auxiliary_pump_subtracts_from_the_integral_path():
+    print("below the zero the gain is (1 - alpha) I K / (s^2 (C1 + C2 + C3))")
+    frequency = 1e3
+    s = 2j * np.pi * frequency
+    gain = linear_loop.open_loop(frequency, linear_loop.NOMINAL, REFERENCE_HZ)
+    scale = 40e-6 * REFERENCE_HZ / (abs(s) ** 2 * (16e-12 + 1.8e-12 + 0.8e-12))
+    assert abs(gain) / scale == pytest.approx(0.25, rel=0.01)
+    explicit = linear_loop.open_loop(frequency, dict(linear_loop.NOMINAL, i_aux=30e-6, alpha=0.1), REFERENCE_HZ)
+    assert explicit == pytest.approx(gain, rel=1e-9)
+
+
+def test_loop_refuses_bad_values():
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.unity_gain(dict(linear_loop.NOMINAL, c1=-16e-12), REFERENCE_HZ)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.unity_gain(dict(linear_loop.NOMINAL, icp=float("nan")), REFERENCE_HZ)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.unity_gain(dict(linear_loop.NOMINAL, kvco_per_volt=0.0), REFERENCE_HZ)
+    with pytest.raises(KeyError):
+        linear_loop.unity_gain({key: value for key, value in linear_loop.NOMINAL.items() if key != "r2"},
+                               REFERENCE_HZ)
+
+
+# Fractional spurs
+
+LOOP = {"r1": 3e3, "c1": 16e-12, "c2": 1.8e-12, "r2": 4e3, "c3": 0.8e-12, "main_up": 40e-6, "main_dn": 40e-6,
+        "aux_up": 30e-6, "aux_dn": 30e-6, "kvco_per_volt": 1.0, "reset_s": 0.0}
+
+
+def test_mash_matches_its_fraction():
+    offsets = spur.mash111(3 << 17, 52429)
+    period = offsets[1 << 17:2 << 17]
+    assert period.sum() == 2 * 52429
+    assert np.array_equal(period, offsets[2 << 17:])
+    assert offsets.min() >= -3 and offsets.max() <= 4
+    assert list(spur.mash111(10, 52429)) == [0, 3, -1, 1, 1, 0, 3, -1, 1, 1]
+    with pytest.raises(spur.SpurError):
+        spur.mash111(10, 1 << 16)
+
+
+def test_matched_pumps_give_the_linear_loop():
+    print("equal up and down currents and no reset overlap: the linear loop's wander")
+    ratios = 12 + spur.mash111(3000, 52429)
+    linear = linear_loop.vco_wander(ratios, REFERENCE_HZ)
+    assert spur.phase_sequence(ratios, LOOP, REFERENCE_HZ) == pytest.approx(linear, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [(5, 40), (40, 5)])
+def test_largest_spur_of_two_tones_in_both_orders(order):
+    count = 4096
+    index = np.arange(count)
+    amplitudes = {5: 1e-3, 40: 3e-3}
+    phase = sum(amplitudes[k] * np.sin(2 * np.pi * k * index / count) for k in order)
+    level, bin_index = spur.largest_spur(phase)
+    assert bin_index == 40
+    assert level == pytest.approx(20 * np.log10(np.pi * 3e-3), abs=0.01)
+
+
+def test_pump_mismatch_raises_the_spur():
+    matched, _ = spur.fractional_spur(dict(LOOP, reset_s=60e-12), REFERENCE_HZ, 12, 52429)
+    mismatched, _ = spur.fractional_spur(dict(LOOP, reset_s=60e-12, main_up=44e-6, main_dn=36e-6),
+                                         REFERENCE_HZ, 12, 52429)
+    print(f"matched {matched:.1f} dBc, up 10% high and down 10% low {mismatched:.1f} dBc")
+    assert mismatched > matched + 6
+
+
+def test_spur_refuses_bad_input():
+    with pytest.raises(spur.SpurError):
+        spur.phase_sequence([12], LOOP, REFERENCE_HZ)
+    with pytest.raises(spur.SpurError):
+        spur.phase_sequence([12, 13], dict(LOOP, c1=-1e-12), REFERENCE_HZ)
+    with pytest.raises(spur.SpurError):
+        spur.phase_sequence([12, 13], {key: value for key, value in LOOP.items() if key != "aux_dn"}, REFERENCE_HZ)
+    with pytest.raises(spur.SpurError):
+        spur.largest_spur(np.full(64, np.nan))
+    with pytest.raises(spur.SpurError):
+        spur.largest_spur(np.zeros(64))

@@ -110,6 +110,45 @@ def test_filter_forced_mode_holds_vx(tmp_path):
     assert forced[0] > 0.3 + 0.5 * 40e-6 * 3.0e3
 
 
+NOW_BENCH = """
+`timescale 1fs / 1fs
+module bench;
+  real main_current = 0.0, aux_current = 0.0, level = 0.3;
+  logic force_en = 1'b0;
+  real vc, vx, vctrl, start, offset, slope, amplitude1, amplitude2, rate1, rate2;
+  int segment;
+  filter dut (.main_current(main_current), .aux_current(aux_current), .force_en(force_en),
+    .level(level), .vc(vc), .vx(vx), .vctrl(vctrl), .segment(segment), .segment_start(start),
+    .vctrl_offset(offset), .vctrl_slope(slope), .vctrl_amplitude1(amplitude1),
+    .vctrl_amplitude2(amplitude2), .vctrl_rate1(rate1), .vctrl_rate2(rate2));
+  initial begin
+    #10 dut.preset(0.35);
+    main_current = 40e-6;
+    aux_current = -30e-6;
+    #(300.0 * 1000.0);
+    main_current = 0.0;
+    aux_current = 0.0;
+    #(2000.0 * 1000.0);
+    $display("%.15e %.15e %.15e", dut.node_now(0), dut.node_now(1), dut.node_now(2));
+    $display("%.15e %.15e %.15e", vc, vx, vctrl);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_filter_nodes_between_pulses(tmp_path):
+    lines = simulate(tmp_path, NOW_BENCH, ["filter.sv"])
+    now, published = (np.array([float(word) for word in line]) for line in lines)
+    expected = exact_filter([(40e-6, -30e-6, False, 300e-12), (0.0, 0.0, False, 2000e-12)],
+                            sim.nominal_params()["filter"], 0.35)
+    print("node values 2 ns after a pulse:", now, "published at its end:", published)
+    assert np.max(np.abs(now - expected[-1])) < 2e-7
+    assert np.max(np.abs(published - expected[0])) < 2e-7
+    # vc relaxes through R1 by millivolts in those 2 ns, so a stale value fails
+    assert abs(expected[-1][0] - expected[0][0]) > 1e-3
+
+
 # Ring: edge time known answers
 
 RING_BENCH = """
@@ -362,10 +401,11 @@ def test_window_errors_and_settling():
 
 
 def test_calibration_in_the_model(tmp_path):
-    # The plan's loop: I_CPM R1 K_VCO/f = 0.12 needs trim 3, and 3.2 GHz sits in band 4
+    # The plan's loop: I_CPM R1 K_VCO/f = 0.12 against the logic's target of
+    # 0.14 is a need of trim 4.4, so trim 4, and 3.2 GHz sits in band 4
     result = sim.run(sim.nominal_params(), {"name": "calibrate", "ratio": 12.8}, tmp_path)
     assert result["cal_done"] and not result["cal_failed"]
-    assert (result["band"], result["trim"]) == (4, 3)
+    assert (result["band"], result["trim"]) == (4, 4)
     gain = [count["value"] for count in result["counts"] if count["cal_up"] == 1][0]
     base = [count["value"] for count in result["counts"] if count["cal_up"] == 0][-1]
     assert gain / base - 1 == pytest.approx(0.12, abs=0.004)

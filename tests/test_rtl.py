@@ -85,25 +85,50 @@ def test_counter_counts_within_one_cycle(compiled):
 
 # Calibration against the behavioural ring. The ring's bands step 1.155x from
 # 1.8 GHz at V_mid, and the gain count moves vc by 40 uA x 3 kOhm, so a gain of
-# 1.0 per volt needs trim 3. Each trim code scales the gain by 1.116.
+# 1.0 per volt gives a relative count step of 0.12. Against the logic's target
+# of 0.14 that is a need of trim 4.4, so it gets trim 4. Each trim code scales
+# the gain by 1.116.
+
+GAIN_TARGET = 0.14
+UNIT_STEP = 40e-6 * 3.0e3
+TRIM_STEP = 1.116
+
+
+def gain_for(need):
+    """Ring gain per volt whose count step needs the given trim, a fraction of a code allowed."""
+    return GAIN_TARGET / UNIT_STEP * TRIM_STEP ** (3 - need)
+
 
 CALIBRATIONS = [
-    ("3.2 GHz in band 4", ["+n=12.8"], 4, 3, 0),
-    ("2.0 GHz in band 1", ["+n=8.0"], 1, 3, 0),
-    ("4.0 GHz in the top band", ["+n=16.0", "+f_bottom=1.5e9"], 7, 3, 0),
-    ("gain 1.116 needs trim 2", ["+n=12.8", "+gain=1.116"], 4, 2, 0),
-    ("gain 0.896 needs trim 4", ["+n=12.8", f"+gain={1 / 1.116:.5f}"], 4, 4, 0),
-    ("need just inside code 0", ["+n=12.8", f"+gain={1.116 ** 3.4:.5f}"], 4, 0, 0),
-    ("need just beyond code 0", ["+n=12.8", f"+gain={1.116 ** 3.6:.5f}"], 3, 3, 1),
-    ("need just inside code 7", ["+n=12.8", f"+gain={1.116 ** -4.4:.5f}"], 4, 7, 0),
-    ("need just beyond code 7", ["+n=12.8", f"+gain={1.116 ** -4.6:.5f}"], 3, 3, 1),
+    ("3.2 GHz in band 4", ["+n=12.8"], 4, 4, 0),
+    ("2.0 GHz in band 1", ["+n=8.0"], 1, 4, 0),
+    ("4.0 GHz in the top band", ["+n=16.0", "+f_bottom=1.5e9"], 7, 4, 0),
+    ("need of trim 3", ["+n=12.8", f"+gain={gain_for(3):.5f}"], 4, 3, 0),
+    ("need of trim 2", ["+n=12.8", f"+gain={gain_for(2):.5f}"], 4, 2, 0),
+    ("need of trim 5", ["+n=12.8", f"+gain={gain_for(5):.5f}"], 4, 5, 0),
+    ("need just inside code 0", ["+n=12.8", f"+gain={gain_for(-0.4):.5f}"], 4, 0, 0),
+    ("need just beyond code 0", ["+n=12.8", f"+gain={gain_for(-0.6):.5f}"], 3, 3, 1),
+    ("need just inside code 7", ["+n=12.8", f"+gain={gain_for(7.4):.5f}"], 4, 7, 0),
+    ("need just beyond code 7", ["+n=12.8", f"+gain={gain_for(7.6):.5f}"], 3, 3, 1),
     ("target in a gap between bands", ["+n=8.8", "+band_step=1.5"], 3, 3, 1),
     ("target below the bottom band", ["+n=8.0", "+f_bottom=2.5e9"], 3, 3, 1),
     ("target above the top band", ["+n=16.0", "+f_bottom=1.2e9"], 3, 3, 1),
     ("nearer band fails, its neighbour brackets",
-     ["+n=10.33", "+f_bottom=2.0e9", "+band_step=1.1", "+v_lo=0.33"], 2, 3, 0),
+     ["+n=10.33", "+f_bottom=2.0e9", "+band_step=1.1", "+v_lo=0.33"], 2, 4, 0),
     ("stopped ring", ["+n=12.8", "+stopped"], 3, 3, 1),
 ]
+
+
+def test_gain_boundaries_follow_the_target():
+    text = (ROOT / "rtl" / "loop_sequencer.sv").read_text()
+    found = re.search(r"GAIN_BOUNDARY\s*=\s*\{([^}]*)\}", text)
+    assert found, "no GAIN_BOUNDARY in the sequencer"
+    # Listed from boundary 8 down to boundary 0
+    boundaries = [int(value) for value in re.findall(r"16'd(\d+)", found.group(1))][::-1]
+    print("boundaries 0 to 8:", boundaries)
+    assert len(boundaries) == 9
+    for j, value in enumerate(boundaries):
+        assert value == round(GAIN_TARGET * TRIM_STEP ** (3.5 - j) * 65536), f"boundary {j}"
 
 
 @pytest.mark.parametrize("name, plusargs, band, trim, failed", CALIBRATIONS,

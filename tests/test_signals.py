@@ -294,3 +294,85 @@ def test_pattern_windows_refuse_short_and_garbled_input():
         signals.window_errors_pattern(times, bad, 3.2e9, 5, times[0], 40e-9, 1)
     with pytest.raises(MeasureError, match="equal-length"):
         signals.window_errors_pattern(times, phase[:-1], 3.2e9, 5, times[0], 40e-9, 1)
+
+
+def test_phase_windows_give_known_errors_in_both_orders():
+    times = np.arange(60) / 250e6
+    for first, second in ((+50.0, -30.0), (-30.0, +50.0)):
+        print(f"a ring {first:+.0f} ppm off for 20 cycles, then {second:+.0f} ppm")
+        rate = np.where(times < 20 / 250e6, first, second) * 1e-6 * 3.2e9
+        phase = 3.2e9 * times + np.concatenate([[0.0], np.cumsum(rate[:-1] * np.diff(times))])
+        errors = signals.window_errors_phase(times, phase, 3.2e9, times[0], 80e-9, 2)
+        np.testing.assert_allclose(errors, [first, second], atol=0.5)
+        assert signals.worst(errors) == pytest.approx(first if abs(first) > abs(second) else second, abs=0.5)
+    print("half the target frequency reads -500000 ppm, twice reads +1000000 ppm")
+    for scale, expected in ((0.5, -5e5), (2.0, 1e6)):
+        assert signals.window_errors_phase(times, 3.2e9 * scale * times, 3.2e9, 0.0, 80e-9, 1)[0] == \
+            pytest.approx(expected)
+
+
+def test_phase_windows_refuse_short_and_garbled_input():
+    times = np.arange(30) / 250e6
+    phase = 3.2e9 * times
+    print("a window past the samples, NaN, unequal lengths and falling times fail")
+    with pytest.raises(MeasureError, match="too few"):
+        signals.window_errors_phase(times, phase, 3.2e9, times[0], 80e-9, 2)
+    bad = phase.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        signals.window_errors_phase(times, bad, 3.2e9, times[0], 40e-9, 1)
+    with pytest.raises(MeasureError, match="equal-length"):
+        signals.window_errors_phase(times, phase[:-1], 3.2e9, times[0], 40e-9, 1)
+    with pytest.raises(MeasureError, match="increase"):
+        signals.window_errors_phase(times[::-1], phase, 3.2e9, times[0], 40e-9, 1)
+
+
+def test_step_error_is_the_largest_difference_over_the_measured_peak():
+    measured = np.array([0.0, 10.0, 20.0, 15.0, 5.0])
+    print("a model 2 low at the peak reads 10%; a model at half the answer reads 50%; twice reads 100%")
+    assert signals.step_error_pct(measured, measured - np.array([0, 0, 2, 0, 0])) == pytest.approx(10.0)
+    assert signals.step_error_pct(measured, measured / 2) == pytest.approx(50.0)
+    assert signals.step_error_pct(measured, measured * 2) == pytest.approx(100.0)
+    print("a model of the wrong sign reads 200%; the measured answer sets the scale, not the model")
+    assert signals.step_error_pct(measured, -measured) == pytest.approx(200.0)
+    assert signals.step_error_pct(measured * 2, measured) == pytest.approx(50.0)
+    print("the worse of the phase and vx comparisons is taken whichever comes first")
+    phase = signals.step_error_pct(measured, measured * 1.05)
+    vx = signals.step_error_pct(-measured, -measured * 1.3)
+    assert max(phase, vx) == pytest.approx(30.0) and max(vx, phase) == pytest.approx(30.0)
+
+
+def test_step_error_refuses_garbled_answers():
+    print("unequal lengths, NaN, a single sample and an all-zero measured answer fail")
+    with pytest.raises(MeasureError, match="equal-length"):
+        signals.step_error_pct([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(MeasureError, match="NaN"):
+        signals.step_error_pct([1.0, np.nan], [1.0, 2.0])
+    with pytest.raises(MeasureError, match="equal-length"):
+        signals.step_error_pct([1.0], [1.0])
+    with pytest.raises(MeasureError, match="zero"):
+        signals.step_error_pct([0.0, 0.0], [1.0, 2.0])
+
+
+def test_following_takes_the_next_time_after_each():
+    rising = np.array([1.0, 5.0, 9.0])
+    falling = np.array([0.5, 3.0, 7.0, 11.0])
+    print("falling edges 2 after each rising edge, one before the first ignored")
+    np.testing.assert_allclose(signals.following(rising, falling, 2.5), [3.0, 7.0, 11.0])
+    print("a time equal to a rising edge is not after it")
+    np.testing.assert_allclose(signals.following([3.0], falling, 5.0), [7.0])
+    print("unequal offsets each give their own next time")
+    np.testing.assert_allclose(signals.following([1.0, 2.0], [1.5, 2.9], 1.0), [1.5, 2.9])
+
+
+def test_following_refuses_missing_or_garbled_times():
+    with pytest.raises(signals.MeasureError, match="no later time"):
+        signals.following([1.0, 12.0], [3.0, 7.0, 11.0], 3.0)
+    with pytest.raises(signals.MeasureError, match="more than"):
+        signals.following([1.0], [4.0], 2.0)
+    with pytest.raises(signals.MeasureError, match="increase"):
+        signals.following([1.0], [4.0, 3.0], 5.0)
+    with pytest.raises(signals.MeasureError, match="NaN"):
+        signals.following([np.nan], [4.0], 5.0)
+    with pytest.raises(signals.MeasureError):
+        signals.following([], [4.0], 5.0)

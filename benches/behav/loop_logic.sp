@@ -2,7 +2,8 @@
 
 * The deck defines the d_cosim model loop_logic_vvp, whose sim_args name
 * build/cosim/loop_logic.vvp and its settings (+int_a= +frac_a= +int_b=
-* +frac_b= +aux_delay=).  d_cosim takes a vector port MSB first.
+* +frac_b= +aux_delay= +prime=).
+* d_cosim takes a vector port MSB first.
 *
 * d_cosim loads the inputs before the Verilog processes wait on them, so a
 * reset held low from time 0 is never seen.  Drive rst_n high, then low, then

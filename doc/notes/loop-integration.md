@@ -31,3 +31,7 @@ frequency differed by about 0.1% between trap and gear at the same vc (two
 alignment runs), so every correction of the preset comes from runs of the
 whole deck with one setting. This is a workaround for a simulator fault
 that was not isolated.
+
+The transistor decks of the loop bench have since moved to gear with
+chgtol = 1e-16, vntol = 1e-5, abstol = 1e-10 and xtrtol = 7
+(doc/notes/loop-cpu.md).

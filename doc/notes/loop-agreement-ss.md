@@ -1,0 +1,30 @@
+# Agreement missed at ss
+
+At ss the loop bench gave step_error_pct = 25.89 (vx; phase 18.63), above
+the 20% of the agreement row (`signoff sim signoff/sinter_tile.toml loop
+--corner ss`, seed 17, band 6 and trim 5 from the logic's calibration in the
+model). The transistor answer to the 1% reference step settles sooner than
+the model's: its phase difference levels off near 270 ps against 305 ps,
+and vx falls to -0.537 mV against -0.454 mV by the seventh compare and ends
+at +1.268 mV against +0.940 mV. Per picosecond of summed phase error over
+the first seven compares, vx moved 21% more on transistors.
+
+| Check | Transistors | Model | Source |
+|---|---|---|---|
+| K_VCO/f at lock | 0.821 per volt | 0.813 per volt | twin B less the base run over 70 to 86 ns (1.12% in frequency for 13.7 mV of vctrl), against the ring table |
+| seed 17 main up, aux up at trim 5 over trim 3 | 1.250, 1.251 | 1.242 (trim scale) | pump bench's measure() at ss, 0.35 V, scratch run |
+| model with every pump current +10, +15, +20, +25% | | phase 8.9, 4.8, 6.9, 10.9%, vx 17.4, 13.3, 9.9, 6.4% | the model's own reference step on the run's params, scratch |
+| model with C1 -15% | | phase 18.9%, vx 16.2% | same |
+| model with the auxiliary pump -2% | | phase 18.0%, vx 12.9% | same |
+| model with the main pump +5% | | phase 12.3%, vx 15.0% | same |
+
+Cause: not found. The ring's gain and the pump's DC currents agree with the
+model to 1%, yet the transistor loop acts as if its pump currents were
+about 20% higher. What is left is the charge that each pump event delivers
+per picosecond of phase error (the detector's pulse width and the pump's
+switching at 125 C and 0.665 V), which no bench measures yet. At tt with
+trim 3 and no mismatch the same comparison gave 4.8% and 4.9%
+(doc/notes/loop-cpu.md).
+
+Still open. Recorded attempts: the run above, the pump's trim ratio for
+seed 17, and the model's sensitivity to each current.
