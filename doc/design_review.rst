@@ -295,7 +295,8 @@ the plan or the design, and no requirement was eased.
      - high
      - Compare vx as well as the phase, with the same mismatch seed in the
        model and the transistors. The planted circuit fault that moves a
-       model row draws the auxiliary source at a quarter of the main.
+       model row draws C1 at a quarter of its value
+       (doc/notes/fault-circuit-model.md).
      - loop bench row agreement at every corner, and fault_circuit_model
        against phase_margin. The row is met at tt and ff and missed at ss,
        where the transistor loop answers as if its pump gain were about 20%
