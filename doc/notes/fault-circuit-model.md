@@ -8,8 +8,16 @@ in its window (halves of -40.43 and -40.56 uA). A bench that stops is no
 catch, so the fault check failed.
 
 A slip in C1 moves the loop's zero without touching the pump measurement,
-so the fault is now C1 drawn at a fraction of 16 pF. At half (8 pF) the
-loop still met phase_margin, with 50.01 degrees at tt and 50.93 at ss
-(`signoff sim signoff/sinter_tile.toml model` in a patched scratch copy),
-so the planted fault draws C1 at a quarter (4 pF,
-tests/faults/filter_c1_quarter.patch).
+so the fault is now C1 drawn at a fraction of 16 pF. Each figure below is
+from `signoff sim signoff/sinter_tile.toml model --corner X` in a patched
+scratch copy (model on the fitted schematic blocks).
+
+| C1 | phase_margin tt | ss | ff |
+|---|---|---|---|
+| 16 pF (the design) | 59.24 | 54.40 | 57.95 |
+| 8 pF | 50.01 | 50.93 | 42.72 |
+| 4 pF (tests/faults/filter_c1_quarter.patch) | 33.81 | 37.39 | 25.90 |
+
+At half of C1 the row still held at tt and ss, so the planted fault draws
+C1 at a quarter, which fails the row at every corner with the bench running
+through.
