@@ -7,7 +7,7 @@ KIT_CDL := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl
 LEAVES   := $(filter-out cells/kit/%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all venv netlist cosim test ring loop behav plots signoff ci synth clean loop-whole divider-check
+.PHONY: all venv netlist cosim test ring loop behav plots signoff ci synth clean loop-whole divider-check wire-sweep crossings
 
 all: netlist cosim
 
@@ -68,6 +68,14 @@ loop-whole: venv netlist cosim
 # Divider periods against their commanded ratios at every corner (not run in CI)
 divider-check: venv netlist
 	$(PYTHON) benches/divider_check.py
+
+# Ring, limit and pump benches with the wire load raised from 0.6 to 4.8 fF (not run in CI)
+wire-sweep: venv netlist
+	$(PYTHON) benches/sweeps.py wire -j $(or $(JOBS),4)
+
+# Each block's shortest bench at the crossings of process with temperature, supply and passives (not run in CI)
+crossings: venv netlist cosim
+	$(PYTHON) benches/sweeps.py crossings -j $(or $(JOBS),4)
 
 # Behavioural loop with the modulator RTL
 behav: venv cosim

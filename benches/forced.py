@@ -47,10 +47,12 @@ WINDOW = 10 * PERIOD
 SETTLED = 0.1e-3
 
 # The reference pad stopped the bias runs with a time step too small at a
-# largest step of 200 ps, so those runs keep gear and 100 ps.
-BIAS_OPTIONS = "method=gear chgtol=1e-15"
+# largest step of 200 ps, so those runs keep gear and 100 ps. At ss and
+# -40 C the forced decks found only a NaN operating point without rshunt,
+# and then stopped on the pad again until chgtol came down to 1e-16.
+BIAS_OPTIONS = "method=gear chgtol=1e-16 rshunt=1e10"
 BIAS_STEP = 100e-12
-OPTIONS = "method=trap chgtol=1e-15"
+OPTIONS = "method=trap chgtol=1e-16 rshunt=1e10"
 MAX_STEP = 200e-12
 
 BIAS_DECK = """\

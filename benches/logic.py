@@ -30,6 +30,11 @@ TRIM_STEP = 1.116
 GAIN_TARGET = 0.14
 NOMINAL_STEP = 0.12
 
+# Largest drift of the ring at fixed codes and vctrl over -40 to 125 C and
+# 0.665 to 0.735 V, from the drift bench at the ss process (drift_pct 6.27,
+# schematic)
+HEATED_DRIFT = 0.0627
+
 # Passive scale of each corner, and the levels as ratios of the supply
 PASSIVES = {"tt": 1.0, "ss": 1.2, "ff": 0.8}
 LEVEL_RATIOS = {"lo": 0.222 / 0.7, "mid": 0.350 / 0.7, "hi": 0.483 / 0.7}
@@ -492,13 +497,14 @@ def main():
     bench.case("refused_writes", bench.refused_writes, nominal)
 
     # Calibrated at -40 C and 0.665 V, then heated to 125 C. The ss table is
-    # the hot part; the ring runs 10% slower cold, the first cut's drift.
+    # the hot part, and cold the ring runs slower by the largest drift that
+    # the drift bench measured at the ss process.
     hot = table_params(tables["ss"])
-    cold = table_params(tables["ss"], scale=1 / 1.10)
+    cold = table_params(tables["ss"], scale=1 / (1 + HEATED_DRIFT))
     cold["divider_fmax"] = hot["divider_fmax"]
-    bench.case("heated_after_calibration", bench.heating, cold, heating_target(cold), 0.10, 20, 20e-6,
-               listed_miss="the ring drifts about 10% between -40 and 125 C, more than the room "
-                           "that calibration leaves (design review R3-4)")
+    bench.case("heated_after_calibration", bench.heating, cold, heating_target(cold), HEATED_DRIFT, 20, 20e-6,
+               listed_miss="the upper bands drift up to 6.3% at ss, more than the room that calibration "
+                           "leaves (drift bench room_pct -1.19% at ss, design review R3-4)")
 
     # Reset test
     unknown = bench.reset_test()

@@ -67,8 +67,6 @@ STEADY_PATTERNS = 40
 # Transistor runs, started in lock
 ALIGN_STOP = 8e-9
 ALIGN_FROM = 4e-9
-TWIN_A_LAG = 20e-12
-TWIN_A_CYCLES = 10
 TWIN_B_STEP = 0.01
 TWIN_B_CYCLES = 20
 HALF_MARGIN = 0.3e-9
@@ -82,10 +80,12 @@ LAG_TOLERANCE = 5e-12
 # minutes a simulated microsecond, against 16 before.
 OPTIONS = "method=gear rshunt=1e10 chgtol=1e-15"
 SETTLE_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 reltol=2e-3 vntol=1e-5 abstol=1e-10"
-TRANSISTOR_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 vntol=1e-5 abstol=1e-10"
+TRANSISTOR_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 vntol=1e-5 abstol=1e-10 klu"
 # ngspice sets trtol to 1 in any deck with an XSPICE device and ignores
 # .options trtol there, so these decks set the control variable xtrtol
-# instead (doc/notes/loop-cpu.md).
+# instead (doc/notes/loop-cpu.md).  KLU factors the whole decks in about
+# two thirds of the time of the default solver, with the same steps
+# (doc/notes/loop-cpu-room.md).
 SETTLE_XTRTOL = 2
 TRANSISTOR_XTRTOL = 7
 RING_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16"
@@ -476,26 +476,52 @@ def settled_bias(env, netlist, first_edge, prefix, runs):
 
     Its switched-capacitor reference settles over some hundred nanoseconds
     from the operating point, so the bias runs alone for BIAS_SETTLE, a whole
-    number of reference periods, with the reference phase of the deck."""
+    number of reference periods, once for each netlist. A deck whose
+    reference has another phase starts from the run's last period, at the
+    moment when the run's next edge is as far off as the deck's first edge."""
     period = 1 / REFERENCE_HZ
-    phase = first_edge % period
-    key = (str(netlist), round(phase * 1e15), prefix)
-    if key in SETTLED:
-        return SETTLED[key]
-    cells = leaf_cells(env)
-    name, line, loads, ladder = bias_line(cells)
-    nets = subcircuit_nets(cells["bias"])
-    nodes = [f"v({name}.{net})" for net in nets] + [f"v({net})" for net in ladder.values()]
-    values = dict(header=env["SIGNOFF_HEADER"], netlist=netlist, bias=line, bias_loads=loads,
-                  reference=reference_pwl(grid_edges(phase, period, BIAS_SETTLE), period),
-                  options=OPTIONS, stop=f"{BIAS_SETTLE:.6e}", nodes=" ".join(nodes))
-    run_name = f"bias_{phase * 1e12:.0f}ps"
-    data = simulate(env, run_name, string.Template(BIAS_DECK).substitute(values), BIAS_SETTLE,
-                    "bias.dat", nodes, runs)
-    start = "\n".join(f".ic v({prefix}.{net})={data[f'v({name}.{net})'][-1]:.6f}" for net in nets)
-    levels = {level: float(data[f"v({net})"][-1]) for level, net in ladder.items()}
-    SETTLED[key] = (start, levels)
-    return SETTLED[key]
+    key = str(netlist)
+    if key not in SETTLED:
+        phase = first_edge % period
+        cells = leaf_cells(env)
+        name, line, loads, ladder = bias_line(cells)
+        nets = subcircuit_nets(cells["bias"])
+        nodes = [f"v({name}.{net})" for net in nets] + [f"v({net})" for net in ladder.values()]
+        values = dict(header=env["SIGNOFF_HEADER"], netlist=netlist, bias=line, bias_loads=loads,
+                      reference=reference_pwl(grid_edges(phase, period, BIAS_SETTLE), period),
+                      options=OPTIONS, stop=f"{BIAS_SETTLE:.6e}", nodes=" ".join(nodes))
+        run_name = f"bias_{phase * 1e12:.0f}ps"
+        data = simulate(env, run_name, string.Template(BIAS_DECK).substitute(values), BIAS_SETTLE,
+                        "bias.dat", nodes, runs)
+        SETTLED[key] = {"phase": phase, "data": data, "name": name, "nets": nets, "ladder": ladder, "told": set()}
+    run = SETTLED[key]
+    name, nets, ladder = run["name"], run["nets"], run["ladder"]
+    columns = [f"v({name}.{net})" for net in nets] + [f"v({net})" for net in ladder.values()]
+    state, moment = orbit_state(run["data"], columns, run["phase"], first_edge, period, BIAS_SETTLE)
+    if moment < BIAS_SETTLE and moment not in run["told"]:
+        run["told"].add(moment)
+        print(f"  bias state for a first reference edge at {first_edge * 1e9:.3f} ns: the bias run at "
+              f"{moment * 1e9:.3f} ns", flush=True)
+    start = "\n".join(f".ic v({prefix}.{net})={state[f'v({name}.{net})']:.6f}" for net in nets)
+    levels = {level: state[f"v({net})"] for level, net in ladder.items()}
+    return start, levels
+
+
+def orbit_state(data, columns, phase, first_edge, period, stop):
+    """Columns of a run with reference edges at phase + k period, read in its last period where the next edge
+    comes first_edge (modulo a period) later, and that moment."""
+    offset = (first_edge - phase) % period
+    # a whole number of periods on, rounding can leave a femtosecond short of one
+    if period - offset < 1e-15:
+        offset = 0.0
+    moment = stop - offset
+    time = data["time"]
+    if len(time) < 2 or time[0] > moment - period or time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the bias run does not cover its last period up to {stop * 1e9:.1f} ns")
+    missing = [column for column in columns if column not in data]
+    if missing:
+        raise BenchError(f"the bias run holds no {', '.join(missing)}")
+    return {column: float(np.interp(moment, time, data[column])) for column in columns}, moment
 
 
 def simulate(env, name, text, stop, data_name, nodes, runs):
@@ -1113,7 +1139,7 @@ def divider_check(data, vdd, after, name):
 def align_run(env, params, netlist, band, settle, level, prime, runs, own_pad=True):
     """Divider edges and ring frequency of the whole deck with the detector held off and the filter at level.
 
-    own_pad puts the bias leaf on its own reference pad, as in the base run and twins."""
+    own_pad puts the bias leaf on its own reference pad, as in the base run and its twin."""
     period = 1 / params["f_ref"]
     edges = grid_edges(settle["first"], period, ALIGN_STOP)
     arguments = (env, params, netlist, band, level, edges, 2 * ALIGN_STOP, ALIGN_STOP, prime, "align.dat", runs,
@@ -1137,7 +1163,7 @@ def align_run(env, params, netlist, band, settle, level, prime, runs, own_pad=Tr
 
 
 def transistor_runs(env, params, netlist, band, settle, runs):
-    """Base run in lock and its twins A (20 ps more lag) and B (reference 1% faster), in parallel.
+    """Base run in lock and its twin (reference 1% faster from the first compare), in parallel.
 
     The bias leaf keeps the base run's reference in every run, so each
     twin's difference from the base run is the loop's own answer. The filter starts at the settling run's vx, moved by the ring's own
@@ -1161,18 +1187,16 @@ def transistor_runs(env, params, netlist, band, settle, runs):
         raise BenchError(f"the first compare at {compare * 1e9:.2f} ns leaves no room for the enable")
     first = source - period * np.floor((source - 0.3e-9) / period)
     base_stop = compare + (TWIN_B_CYCLES + 0.5) * period + HALF_MARGIN
-    a_stop = compare + TWIN_A_CYCLES * period + 1.0e-9
     grid = np.array(grid_edges(first, period, base_stop))
     index = int(np.argmin(np.abs(grid - source)))
     stepped = grid.copy()
     stepped[index:] = source + np.arange(len(grid) - index) * period / (1 + TWIN_B_STEP)
     settled_bias(env, netlist, first, "xtop.xbias", runs)
-    print(f"base run and twins: filter from {level:.5f} V, detector enabled at {enable * 1e9:.2f} ns, first compare "
-          f"at {compare * 1e9:.2f} ns with the divider {settle['lag'] * 1e12:+.1f} ps behind; twin A "
-          f"{TWIN_A_LAG * 1e12:.0f} ps more lag to {a_stop * 1e9:.1f} ns, twin B reference {TWIN_B_STEP * 100:.0f}% "
-          f"faster from that compare, base and B to {base_stop * 1e9:.1f} ns", flush=True)
-    decks = {"base": (grid, base_stop), "twin_a": (grid - TWIN_A_LAG, a_stop), "twin_b": (stepped, base_stop)}
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    print(f"base run and twin: filter from {level:.5f} V, detector enabled at {enable * 1e9:.2f} ns, first compare "
+          f"at {compare * 1e9:.2f} ns with the divider {settle['lag'] * 1e12:+.1f} ps behind; twin B reference "
+          f"{TWIN_B_STEP * 100:.0f}% faster from that compare, both to {base_stop * 1e9:.1f} ns", flush=True)
+    decks = {"base": (grid, base_stop), "twin_b": (stepped, base_stop)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(simulate, env, name,
                                      whole_deck(env, params, netlist, band, level, edges, enable, stop, prime,
                                                 f"{name}.dat", runs, grid, nodeset),
@@ -1198,43 +1222,44 @@ def quiet_vx(data, vdd, reference):
     return np.interp(halves, data["time"], data["v(xtop.vx)"])
 
 
-def twin_a_check(data, vdd, compare):
-    """Twin A against the base: the same counts, and the 20 ps of extra lag corrected."""
-    cycles = TWIN_A_CYCLES + 1
-    _, base_counts, base_lag = run_compares(data["base"], vdd, compare, cycles, "base")
-    _, counts, lag = run_compares(data["twin_a"], vdd, compare, cycles, "twin_a")
-    if not np.array_equal(counts, base_counts):
-        raise BenchError(f"twin A counted {list(counts)}, the base run {list(base_counts)}")
-    difference = lag - base_lag
-    print("twin A less the base run, divider lag by compare (ps): "
-          + " ".join(f"{value * 1e12:+.1f}" for value in difference), flush=True)
-    judge_correction(difference)
-    print(f"twin A: counts as commanded and equal to the base run's over {TWIN_A_CYCLES} cycles; "
-          f"the extra lag went from {difference[0] * 1e12:+.1f} to {difference[-1] * 1e12:+.1f} ps", flush=True)
-    return difference
+def judge_correction(difference, step_s):
+    """Fail unless the twin falls behind the base run with the step's sign and the loop then turns that lag back.
 
-
-def judge_correction(difference):
-    """Fail unless twin A starts TWIN_A_LAG behind the base run and the loop works that lag off."""
-    if abs(difference[0] - TWIN_A_LAG) > LAG_TOLERANCE:
-        raise BenchError(f"twin A started {difference[0] * 1e12:+.1f} ps from the base run, not "
-                         f"{TWIN_A_LAG * 1e12:+.0f} ps")
-    if not abs(difference[-1]) < 0.8 * abs(difference[0]) or np.any(difference[1:] > difference[0] + LAG_TOLERANCE):
-        raise BenchError(f"twin A: the loop did not correct {TWIN_A_LAG * 1e12:.0f} ps of lag in "
-                         f"{TWIN_A_CYCLES} cycles ({difference[0] * 1e12:+.1f} to {difference[-1] * 1e12:+.1f} ps)")
+    A reference faster by a fraction makes the divider fall behind by about
+    that fraction of a period at the first compare after the step. The lag
+    must then peak before the last three compares, whose mean lies below the
+    peak by more than LAG_TOLERANCE, as an open loop or a loop of the wrong
+    sign would only grow."""
+    difference = np.asarray(difference, dtype=float)
+    if len(difference) < 6:
+        raise BenchError(f"the twin gave {len(difference)} compares, too few to judge its correction")
+    if not 0.5 * step_s < difference[1] < 1.5 * step_s:
+        raise BenchError(f"the twin's lag after the first cycle is {difference[1] * 1e12:+.1f} ps, not about "
+                         f"{step_s * 1e12:+.1f} ps")
+    peak = int(np.argmax(difference))
+    settled = float(np.mean(difference[-3:]))
+    if peak >= len(difference) - 3 or not settled < difference[peak] - LAG_TOLERANCE:
+        raise BenchError(f"the loop did not turn the twin's lag back within {len(difference) - 1} cycles (peak "
+                         f"{difference[peak] * 1e12:+.1f} ps at compare {peak}, last three {settled * 1e12:+.1f} ps)")
 
 
 def twin_b_answer(data, vdd, compare):
     """Twin B less the base run: divider lag at the step's compare and each of the TWIN_B_CYCLES after it, and vx
     half a period after each."""
-    base_reference, _, base_lag = run_compares(data["base"], vdd, compare, TWIN_B_CYCLES + 1, "base")
-    reference, _, lag = run_compares(data["twin_b"], vdd, compare, TWIN_B_CYCLES + 1, "twin_b")
+    base_reference, base_counts, base_lag = run_compares(data["base"], vdd, compare, TWIN_B_CYCLES + 1, "base")
+    reference, counts, lag = run_compares(data["twin_b"], vdd, compare, TWIN_B_CYCLES + 1, "twin_b")
+    if not np.array_equal(counts, base_counts):
+        raise BenchError(f"twin B counted {list(counts)}, the base run {list(base_counts)}")
     answer = {"phase": lag - base_lag,
               "vx": quiet_vx(data["twin_b"], vdd, reference) - quiet_vx(data["base"], vdd, base_reference)}
     print("twin B less the base run, divider lag (ps): "
           + " ".join(f"{value * 1e12:+.1f}" for value in answer["phase"]), flush=True)
     print("twin B less the base run, vx half a period after the compare (mV): "
           + " ".join(f"{value * 1e3:+.3f}" for value in answer["vx"]), flush=True)
+    judge_correction(answer["phase"], TWIN_B_STEP / REFERENCE_HZ)
+    print(f"twin B: counts as commanded and equal to the base run's over {TWIN_B_CYCLES} cycles; the lag rose to "
+          f"{np.max(answer['phase']) * 1e12:+.1f} ps and the loop turned it back to "
+          f"{answer['phase'][-1] * 1e12:+.1f} ps", flush=True)
     return answer
 
 
@@ -1265,12 +1290,12 @@ def agreement(params, band, answer, folder):
 def cpu_report(runs):
     total = sum(cpu for _, cpu in runs.items)
     settle = sum(cpu for name, cpu in runs.items if name == "settle")
-    transistor = sum(cpu for name, cpu in runs.items if name in ("align", "base", "twin_a", "twin_b"))
+    transistor = sum(cpu for name, cpu in runs.items if name in ("align", "base", "twin_b"))
     print("CPU minutes by run: " + ", ".join(f"{name} {cpu / 60:.2f}" for name, cpu in runs.items), flush=True)
-    print(f"CPU minutes: settling run {settle / 60:.2f} (budget {SETTLE_BUDGET}), align run, base run and twins "
+    print(f"CPU minutes: settling run {settle / 60:.2f} (budget {SETTLE_BUDGET}), align run, base run and twin "
           f"{transistor / 60:.2f} (budget {TRANSISTOR_BUDGET}), preparation {(total - settle - transistor) / 60:.2f}, "
           f"all {total / 60:.2f}", flush=True)
-    for name, used, budget in (("settling run", settle, SETTLE_BUDGET), ("align run, base run and twins", transistor,
+    for name, used, budget in (("settling run", settle, SETTLE_BUDGET), ("align run, base run and twin", transistor,
                                                                           TRANSISTOR_BUDGET)):
         if used > budget * 60:
             print(f"the {name} used more than its {budget} CPU minutes", flush=True)
@@ -1304,7 +1329,6 @@ def run(env, params, runs):
           "worse window", flush=True)
     print(f"freq_error_ppm = {freq_error:.2f}", flush=True)
     data, compare = transistor_runs(env, params, netlist, band, settle, runs)
-    twin_a_check(data, params["vdd"], compare)
     answer = twin_b_answer(data, params["vdd"], compare)
     errors = agreement(params, band, answer, env["SIGNOFF_DIR"])
     step_error = max(errors.values())

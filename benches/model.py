@@ -20,7 +20,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import pump as pump_bench  # noqa: E402
 import ring as ring_bench  # noqa: E402
 from measure import mismatch, signals, spice  # noqa: E402
-from model import fit, linear_loop, sim, spur  # noqa: E402
+from model import fit, jitter, linear_loop, sim, spur  # noqa: E402
 
 KITCELLS = ROOT / "build" / "netlist" / "kitcells.spice"
 DIVIDER = ROOT / "spice" / "divider.sp"
@@ -43,10 +43,13 @@ WORKERS = 2
 SHAPE_BAND = 7
 FULL_LEVELS = [0.0, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, "vdd"]
 SHORT_LEVELS = [0.2, 0.5]
-RING_STARTUP = 0.5e-9
-# Across the model bench's tt, ss and ff runs, every band ran at 0.88 to 1.09
-# times band 7 scaled down by 1.14 a band, so the short bands' holds take a
-# floor at 0.8 of that once band 7 has run. They hold 3.2 periods of it.
+# The ring takes about 1 ns from its .ic start and 0.5 ns after a control
+# step to settle, because its offset stack and isum node start away from
+# their running values.
+RING_STARTUP = 1.0e-9
+# Every band runs at about 0.88 to 1.09 times band 7 scaled down by the band
+# step, so the short bands' holds take a floor at 0.8 of that once band 7
+# has run. They hold 3.2 periods of it.
 SHAPE_SHARE = 0.8
 RING_OPTIONS = "method=gear chgtol=1e-16 rshunt=1e10"
 
@@ -304,21 +307,21 @@ def level_holds(band, levels, vdd, shape=None):
 
     The floor lies below every corner. Where the shape band's own staircase
     is given, the floor may rise to SHAPE_SHARE of that band's frequency,
-    scaled down by 1.14 a band."""
+    scaled down by the band step."""
     volts = [vdd if level == "vdd" else level for level in levels]
     holds = []
     for volt in volts:
-        floor = 1.0e9 * 1.14 ** band * (1 + 0.8 * min(volt, 0.6))
+        floor = ring_bench.FLOOR_HZ * ring_bench.BAND_STEP ** band * (1 + ring_bench.FLOOR_SLOPE * min(volt, 0.6))
         if shape is not None:
             reference = float(np.interp(volt, shape["vc"], shape["f"]))
-            floor = max(floor, SHAPE_SHARE * reference * 1.14 ** (band - SHAPE_BAND))
-        holds.append(ring_bench.SETTLE + 3.2 / floor)
+            floor = max(floor, SHAPE_SHARE * reference * ring_bench.BAND_STEP ** (band - SHAPE_BAND))
+        holds.append(ring_bench.WINDOW_SETTLE + 3.2 / floor)
     return holds
 
 
 def ring_deck(env, text, band, levels, holds, bias_start):
     points, stop = ring_bench.staircase(holds, levels, RING_STARTUP)
-    step = 1.0 / (50 * 3.0e9 * 1.14 ** band)
+    step = 1.0 / (50 * 3.0e9 * ring_bench.BAND_STEP ** band)
     ring_nets = dict(vctrl="vctrl", band0="band0", band1="band1", band2="band2", ilim="ilim", iring="iring",
                      outp="outp", outn="outn", vdd="vdd", vss="0")
     buffer_nets = dict(inp="outp", inn="outn", en="vdd", clk_out="clk_out", vdd="vdd", vss="0")
@@ -365,8 +368,10 @@ def measure_ring_band(env, text, band, vdd, bias_start, runs, shape=None):
     data = simulate(env, f"ring_band{band}", deck, stop,
                     ["v(outp)", "v(outn)", "v(vlo)", "v(vmid)", "v(vhi)"], runs, f", {stop * 1e9:.1f} ns")
     try:
-        frequency, _ = ring_bench.level_frequencies(data["time"], data["v(outp)"], data["v(outn)"], vdd,
-                                                    holds, band, levels, RING_STARTUP)
+        spans = list(ring_bench.windows(holds, levels, RING_STARTUP, settle=ring_bench.WINDOW_SETTLE))
+        labels = [f"band {band}, vctrl {level}" for level in levels]
+        frequency, _ = ring_bench.window_frequencies(data["time"], data["v(outp)"], data["v(outn)"], vdd, spans,
+                                                     labels)
     except ring_bench.BenchError as error:
         raise BenchError(str(error)) from None
     volts = [vdd if level == "vdd" else level for level in levels]
@@ -542,12 +547,14 @@ def divider_search(env, top, vdd, runs):
 # Orchestration of the measurements
 # Orchestration of the measurements
 
-def measure_blocks(env, runs, divider=True):
+def measure_blocks(env, runs, divider=True, bias=None):
     vdd = vdd_value(env)
     text = netlist_text(env)
     with runs.part("bias orbit"):
         print("bias leaf onto its orbit", flush=True)
         bias_start, icp = settle_bias(env, text, runs)
+    if bias is not None:
+        bias.update(start=bias_start, icp=icp)
 
     with runs.part("ring decks and pump trim"):
         print("ring with its neighbours, every band, and the pump's trim codes", flush=True)
@@ -859,6 +866,548 @@ def spur_cases(sets, calibrated):
     return cases, missing
 
 
+# Jitter budget
+
+JITTER_RATIO = 12.8
+
+# Kicks into the ring. Each class of like stage nodes has its own copy,
+# kicked on one node of the class k times, 1 - 1/k periods apart so that
+# the kicks step back around the cycle, and a plain copy runs beside them
+# in the same transient, each copy with its own bias leaf. All copies see
+# the same time steps, so the delay between a kicked and the plain copy is
+# free of the integration's own error. Kicks of 0.25 and 0.5 fC gave shifts
+# within 4% of proportional at tt.
+ISF_KICKS = 20
+ISF_CHARGE = 0.5e-15
+ISF_WIDTH = 2e-12
+ISF_STARTUP = 0.4e-9
+ISF_SETTLE = 0.55
+ISF_MARGIN = 0.1
+ISF_OPTIONS = "method=gear chgtol=1e-16 rshunt=1e10"
+
+# Noise at held points of the cycle. The noise decks keep the default
+# solver, because KLU breaks .noise. An operating point can't run the bias
+# leaf's switched capacitor, so a resistor from its node a to ground
+# stands in for it, sized so that icp matches the leaf's orbit. Every
+# .noise solves its own operating point, and started from another held
+# point's nodesets it fell back on gmin stepping, ten times the cost, so
+# each held point is its own deck with nodesets from the transient.
+NOISE_PHASES = 8
+NOISE_OPTIONS = "rshunt=1e10"
+SWITCHED_TRIAL = 50e3
+RING_SWEEP = "dec 1 1k 10g"
+CONTROL_SWEEP = "dec 4 1k 100meg"
+PUMP_SWEEP = "dec 2 1k 100meg"
+PUMP_STATES = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
+NODESET_WIDTH = 20
+
+
+def jitter_cases(sets, calibrated):
+    """The loop of every pump set at N = 12.8, at the band and trim its calibration chose."""
+    cases, missing = {}, []
+    for label, params in sets.items():
+        result = calibrated[label].get(JITTER_RATIO)
+        if result is None or result["cal_failed"]:
+            missing.append(f"{label}: no calibrated loop at N = {JITTER_RATIO}")
+            continue
+        band, trim = result["band"], result["trim"]
+        target = JITTER_RATIO * params["f_ref"]
+        vc = fit.band_control(params["ring"], band, target)
+        if vc is None:
+            missing.append(f"{label}: band {band} does not reach {target / 1e9:.3f} GHz")
+            continue
+        up, down = (loop_values(params, band, trim, vc, direction) for direction in ("up", "dn"))
+        main, aux = (up["icp"] + down["icp"]) / 2, (up["i_aux"] + down["i_aux"]) / 2
+        values = dict(params["filter"], icp=main, i_aux=aux, alpha=aux / main, kvco_per_volt=up["kvco_per_volt"])
+        scale = params["trim_scale"][trim]
+        pumps = {key: pump_at(params, key, vc) * scale for key in fit.PUMP_KEYS}
+        cases[label] = {"band": band, "trim": trim, "vc": vc, "values": values, "target": target,
+                        "f_ref": params["f_ref"], "kvco_hz": values["kvco_per_volt"] * target,
+                        "loop": dict(params["filter"], kvco_per_volt=values["kvco_per_volt"],
+                                     reset_s=params["pfd_reset_s"], **pumps)}
+    return cases, missing
+
+
+def ring_leaf(text):
+    """The ring's subcircuit text, its stage nodes, the net that supplies them and the classes of like nodes."""
+    match = re.search(r"(?ims)^\.subckt\s+ring\s.*?^\.ends", text)
+    if not match:
+        raise BenchError("no .subckt ring in the netlists")
+    body = match.group(0)
+    nodes, supply = jitter.stage_nodes(body)
+    return body, nodes, supply, jitter.signature_classes(body, nodes)
+
+
+def ring_start(nodes, name):
+    """The ring decks' start: even stages low on p and high on n, odd stages the other way."""
+    values = [f"v({name}.{node})={'0' if (int(node[1:]) % 2 == 0) == (node[0] == 'p') else '{vdd}'}"
+              for node in nodes]
+    return ".ic " + " ".join(values)
+
+
+def ring_neighbours(text, suffix="", loads=True):
+    """Ring, with the output buffer and the divider's first cell, on nets named with the suffix; the ring's nets."""
+    ring_nets = dict(vctrl="vctrl", band0="band0", band1="band1", band2="band2", ilim=f"ilim{suffix}",
+                     iring=f"iring{suffix}", outp=f"outp{suffix}", outn=f"outn{suffix}", vdd="vdd", vss="0")
+    buffer_nets = dict(inp=f"outp{suffix}", inn=f"outn{suffix}", en="vdd", clk_out=f"clk_out{suffix}", vdd="vdd",
+                       vss="0")
+    load_nets = dict(fin=f"outp{suffix}", fout=f"load_out{suffix}", modin="vdd", modout=f"load_mod{suffix}", p="0",
+                     vdd="vdd", vss="0")
+    lines = [instance(text, "ring", f"xring{suffix}", ring_nets)]
+    if loads:
+        lines += [instance(text, "outbuf", f"xout{suffix}", buffer_nets), f"cload{suffix} clk_out{suffix} 0 20f",
+                  instance(text, "div23_tspc", f"xload{suffix}", load_nets)]
+    nets = [f"{name}{suffix}" for name in ("ilim", "iring", "outp", "outn")]
+    nets += [f"xring{suffix}.{net}" for net in subckt_nets(text, "ring")]
+    return "\n".join(lines), nets
+
+
+def kick_schedule(representatives, period):
+    """Kick times, the same for every kicked copy, ISF_KICKS shared among the classes, and the stop time."""
+    count = -(-ISF_KICKS // len(representatives))
+    spacing = (1 - 1 / count) * period
+    return ISF_STARTUP + spacing * np.arange(count), ISF_STARTUP + spacing * (count + 1)
+
+
+def kick_source(node, times):
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time:.6e} 0", f"{time + ISF_WIDTH / 2:.6e} {2 * ISF_CHARGE / ISF_WIDTH:.6e}",
+                   f"{time + ISF_WIDTH:.6e} 0"]
+    return f"ikick_{node} 0 xring_kicked_{node}.{node} pwl({' '.join(points)})"
+
+
+def isf_deck(env, text, band, vc, bias_start, ring, times, stop, period):
+    _, nodes, supply, classes = ring
+    representatives = [members[0] for members in classes]
+    copies, free = [], None
+    for copy in [f"kicked_{node}" for node in representatives] + ["plain"]:
+        suffix = f"_{copy}"
+        lines, nets = ring_neighbours(text, suffix)
+        copies.append("\n".join([f"* {copy.replace('_', ' on ')} copy", reference_pad(f"ref{suffix}"),
+                                 instance(text, "bias", f"xbias{suffix}", bias_nets(suffix)),
+                                 f"ricp{suffix} icp{suffix} 0 35k", lines,
+                                 bias_start.replace("v(xbias.", f"v(xbias{suffix}."),
+                                 ring_start(nodes, f"xring{suffix}")]))
+        free = nets
+    vectors = [f"v(xring_kicked_{kicked}.{node})" for kicked in representatives for node in nodes]
+    vectors += [f"v({net})" for net in free]
+    deck = header(env, f"* ring impulse sensitivity, band {band}, vc {vc:.4f} V", ISF_OPTIONS) + f"""
+* reference, one pad for each copy's bias leaf
+{REFERENCE_SOURCE}
+
+* band code and control
+{ring_bench.band_sources(band)}
+vcontrol vctrl 0 {vc:.6f}
+
+{chr(10).join(copies)}
+
+* charge kicks, each into its own copy
+{chr(10).join(kick_source(node, times) for node in representatives)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {period / 50:.4e}
+wrdata isf_band{band}.txt {' '.join(vectors)}
+.endc
+.end
+"""
+    return deck, vectors, free
+
+
+def crossing_series(data, copy, nodes, levels):
+    series = []
+    for node in nodes:
+        level, margin = levels[node]
+        for direction in ("rise", "fall"):
+            found = jitter.crossings(data["time"], data[f"v(xring_{copy}.{node})"], level, margin, direction)
+            series.append(found[found > ISF_STARTUP / 2])
+    return series
+
+
+def measure_isf(env, text, band, vc, bias_start, ring, runs):
+    """Sensitivity of each class's representative node at its kick phases, and held states for the noise decks."""
+    _, nodes, supply, classes = ring
+    representatives = [members[0] for members in classes]
+    period = 1.0 / (JITTER_RATIO * REFERENCE_HZ)
+    times, stop = kick_schedule(representatives, period)
+    deck, vectors, free = isf_deck(env, text, band, vc, bias_start, ring, times, stop, period)
+    data = simulate(env, f"isf_band{band}", deck, stop, vectors, runs,
+                    f", {stop * 1e9:.2f} ns, {len(representatives) + 1} copies, {len(times)} kicks of "
+                    f"{ISF_CHARGE * 1e15:.2f} fC into each kicked copy")
+
+    # Crossings at mid-swing, the plain copy's swing after start-up
+    late = data["time"] > ISF_STARTUP / 2
+    plain = {node: data[f"v(xring_plain.{node})"] for node in nodes}
+    levels = {}
+    for node in nodes:
+        low, high = np.min(plain[node][late]), np.max(plain[node][late])
+        levels[node] = (0.5 * (low + high), ISF_MARGIN * (high - low))
+    rising = {node: jitter.crossings(data["time"], plain[node], *levels[node], "rise") for node in nodes}
+    first = rising[representatives[0]]
+    ring_period = float(np.mean(np.diff(first[first > ISF_STARTUP / 2])))
+    if not 0.8 < ring_period / period < 1.25:
+        raise BenchError(f"the ring runs at {1e-9 / ring_period:.3f} GHz in the sensitivity deck, not near "
+                         f"{1e-9 / period:.3f} GHz")
+
+    # Lasting shift of every kick against the plain copy
+    reference = crossing_series(data, "plain", nodes, levels)
+    result = {}
+    for members in classes:
+        node = members[0]
+        moments, delays = jitter.crossing_delays(reference, crossing_series(data, f"kicked_{node}", nodes, levels),
+                                                 ring_period)
+        shifts = jitter.kick_shifts(moments, delays, times, ring_period, ISF_SETTLE)
+        phases = jitter.kick_phases(times, rising[node])
+        values = jitter.sensitivity(shifts, ISF_CHARGE, ring_period)
+        mean, rms = jitter.isf_moments(phases, values)
+        result[node] = {"count": len(members), "isf_phase": phases, "isf": values}
+        print(f"    node {node} for {', '.join(members)}: lasting shifts {np.min(shifts) * 1e15:.0f} to "
+              f"{np.max(shifts) * 1e15:.0f} fs, sensitivity mean {mean * 1e-15:+.4f} and rms {rms * 1e-15:.4f} "
+              f"rad/fC (dc over rms {mean / rms:+.2f})", flush=True)
+
+    # Held states at equal steps through the plain copy's last whole cycle
+    start = first[-2]
+    states = []
+    for step in range(NOISE_PHASES):
+        moment = start + step * ring_period / NOISE_PHASES
+        voltages = {net: float(np.interp(moment, data["time"], data[f"v({net})"])) for net in free}
+        holds = {node: voltages[f"xring_plain.{node}"] for node in nodes + [supply]}
+        at = {node: float(jitter.kick_phases([moment], rising[node])[0]) for node in representatives}
+        states.append({"holds": holds, "voltages": voltages, "phases": at})
+    tail = data["time"] > stop - 4 * ring_period
+    mean_supply = float(np.mean(data[f"v(xring_plain.{supply})"][tail]))
+    return result, states, ring_period, mean_supply
+
+
+def nodeset_lines(values):
+    pairs = [f"v({name})={value:.9g}" for name, value in values.items()]
+    return "\n".join(".nodeset " + " ".join(pairs[index:index + NODESET_WIDTH])
+                     for index in range(0, len(pairs), NODESET_WIDTH))
+
+
+def pump_levels(env, trim, state):
+    levels = {"aux_en": 1, "cal": 0, **PUMP_STATES[state]}
+    levels.update({f"trim{bit}": trim >> bit & 1 for bit in range(3)})
+    return {port: level * vdd_value(env) for port, level in levels.items()}
+
+
+def pump_circuit(env, text, title, vc, levels, switched):
+    """Bias and pump leaves as in the loop, the pump's outputs held at the locked vc and their currents sensed."""
+    pump_nets = {port: f"p_{port}" for port in levels}
+    pump_nets.update(ibias="ibias", vc="pump_vc", vx="pump_vx", vdd="vdd", vss="0")
+    bias = bias_nets()
+    return header(env, title, NOISE_OPTIONS) + f"""
+* reference held low; the switched capacitor is stood in by a resistor
+vreference ref_source 0 0
+{reference_pad("ref")}
+{instance(text, "bias", "xbias", bias)}
+rswitched xbias.a 0 {switched:.6g}
+{chr(10).join(f"v{port} {port} 0 {BIAS_OUTPUT_LEVEL}" for port in ("ilim", "iring"))}
+
+* pump on the bias leaf's icp, outputs held at the locked vc
+vmeter icp ibias 0
+{chr(10).join(f"vp_{port} p_{port} 0 {level:.4f}" for port, level in levels.items())}
+{instance(text, "pump", "xpump", pump_nets)}
+vhold_vc pump_vc 0 {vc:.6f}
+vhold_vx pump_vx 0 {vc:.6f}
+hsense_vc sense_vc 0 vhold_vc 1
+hsense_vx sense_vx 0 vhold_vx 1
+bsense_sum sense_sum 0 v=v(sense_vc)+v(sense_vx)
+"""
+
+
+def run_deck(env, name, deck, runs, note):
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    try:
+        log, cpu = spice.run(deck, folder, name)
+    except spice.SimulationError as error:
+        runs.add(name, error.cpu, " (failed)")
+        raise
+    runs.add(name, cpu, note)
+    return log, folder
+
+
+def printed_nodes(log, skip):
+    """Node voltages of a print all, without branch currents, sense outputs and the nets in skip."""
+    values = {}
+    for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in name or name in skip or name.startswith("sense_"):
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
+def pump_operating_points(env, text, vc, trims, icp, runs):
+    """The switched capacitor's stand-in, and the node voltages of the pump in each state and trim."""
+    first = pump_levels(env, trims[0], "up")
+    steps = ["op", f"alter rswitched = {SWITCHED_TRIAL:.6g}", "op",
+             f"let conductance = ({icp:.6e} - op1.i(vmeter)) / (op2.i(vmeter) - op1.i(vmeter)) / "
+             f"{SWITCHED_TRIAL:.6g}",
+             "let resistance = 1 / conductance", 'echo "switched_resistance $&resistance"',
+             "alter rswitched = $&resistance"]
+    for trim in trims:
+        for state in PUMP_STATES:
+            steps += [f"alter vp_{port} dc = {level:.4f}" for port, level in pump_levels(env, trim, state).items()]
+            steps += ["op", f'echo "state {trim} {state}"', "print all", "let icp_now = i(vmeter)",
+                      'echo "icp $&icp_now"']
+    deck = pump_circuit(env, text, "* pump noise decks' operating points", vc, first, 1e12) + \
+        "\n.control\n" + "\n".join(steps) + "\n.endc\n.end\n"
+    log, _ = run_deck(env, "pump_operating", deck, runs, f", {2 + 2 * len(trims)} operating points")
+    found = re.findall(r"(?m)^switched_resistance\s+(\S+)\s*$", log)
+    try:
+        resistance = float(found[0]) if len(found) == 1 else float("nan")
+    except ValueError:
+        resistance = float("nan")
+    if not 1e3 < resistance < 1e9:
+        raise BenchError(f"the switched capacitor's stand-in came out at {found}")
+    states = {}
+    parts = re.split(r"(?m)^state (\d+) (\w+)\s*$", log)
+    for index in range(1, len(parts) - 1, 3):
+        trim, state, body = int(parts[index]), parts[index + 1], parts[index + 2]
+        current = re.findall(r"(?m)^icp\s+(\S+)\s*$", body)
+        if not current or abs(float(current[0]) / icp - 1) > 0.01:
+            raise BenchError(f"pump trim {trim} {state}: icp {current} against the orbit's {icp:.4e} A")
+        states[(trim, state)] = printed_nodes(body, {"vdd", "pump_vc", "pump_vx", "ref_source"})
+    if sorted(states) != sorted((trim, state) for trim in trims for state in PUMP_STATES):
+        raise BenchError(f"the pump's operating points cover {sorted(states)} only")
+    print(f"    switched capacitor stood in by {resistance / 1e3:.2f} kOhm from its node a to ground", flush=True)
+    return resistance, states
+
+
+def pump_noise(env, text, vc, trim, state, switched, nodes, runs):
+    """Short-circuit noise PSDs (A^2/Hz) at vc, at vx and of their sum, for the pump in one state."""
+    name = f"pump_noise_{trim}_{state}"
+    steps = ["set wr_singlescale", "set wr_vecnames"]
+    for number, output in enumerate(("vc", "vx", "sum"), start=1):
+        steps += [f"noise v(sense_{output}) vcontrol {PUMP_SWEEP}", f"setplot noise{2 * number - 1}",
+                  f"wrdata {output}.txt onoise_spectrum"]
+    deck = pump_circuit(env, text, f"* pump noise, trim {trim}, {state} sources on", vc,
+                        pump_levels(env, trim, state), switched)
+    deck = deck.replace("vmeter icp ibias 0", "vmeter icp ibias 0\nvcontrol vctrl 0 dc 0 ac 1\nrcontrol vctrl 0 1k")
+    deck += nodeset_lines(nodes) + "\n.control\n" + "\n".join(steps) + "\n.endc\n.end\n"
+    _, folder = run_deck(env, name, deck, runs, ", three noise runs")
+    return {output: jitter.read_noise_table(folder / f"{output}.txt") for output in ("vc", "vx", "sum")}
+
+
+def ring_noise(env, text, band, vc, ring, state, index, switched, bias_nodes, control_supply, runs):
+    """Short-circuit noise PSD (A^2/Hz) of each class's node at one held point, and at the first the control path's."""
+    _, nodes, supply, classes = ring
+    representatives = [members[0] for members in classes]
+    lines, _ = ring_neighbours(text, loads=False)
+    guesses = {name.replace("_plain", ""): value for name, value in state["voltages"].items()
+               if not any(name == f"xring_plain.{node}" for node in nodes + [supply])}
+    guesses.update(bias_nodes)
+    holds = [f"vhold_{node} xring.{node} 0 {value:.6f}" for node, value in state["holds"].items()]
+    senses = [f"hsense_{node} sense_{node} 0 vhold_{node} 1" for node in representatives + [supply]]
+    steps = ["set wr_singlescale", "set wr_vecnames", "set filetype=ascii"]
+    for number, node in enumerate(representatives, start=1):
+        steps += [f"noise v(sense_{node}) vcontrol {RING_SWEEP}", f"setplot noise{2 * number - 1}",
+                  f"wrdata ring_{node}.txt onoise_spectrum"]
+    if control_supply is not None:
+        steps += [f"alter vhold_{supply} dc = {control_supply:.6f}",
+                  f"noise v(sense_{supply}) vcontrol {CONTROL_SWEEP} 1",
+                  f"setplot noise{2 * len(representatives) + 1}", "write control.raw"]
+    name = f"ring_noise{index}"
+    deck = header(env, f"* ring noise at held point {index}, band {band}", NOISE_OPTIONS) + f"""
+* reference held low; the switched capacitor is stood in by a resistor
+vreference ref_source 0 0
+{reference_pad("ref")}
+{instance(text, "bias", "xbias", bias_nets())}
+rswitched xbias.a 0 {switched:.6g}
+ricp icp 0 35k
+
+* Ring at its band and control. The output buffer and the divider's cell
+* are left out: with every stage node held nothing past the ring's output
+* inverters reaches a sensed current, and the cell's latch made each
+* operating point 40 times dearer (1.9 against 0.05 s at tt).
+{ring_bench.band_sources(band)}
+vcontrol vctrl 0 dc {vc:.6f} ac 1
+{lines}
+
+* stage nodes and supply held at one point of the cycle, their currents sensed
+{chr(10).join(holds)}
+{chr(10).join(senses)}
+
+{nodeset_lines(guesses)}
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    _, folder = run_deck(env, name, deck, runs, f", {len(representatives) + (control_supply is not None)} noise runs")
+    spectra = {node: jitter.read_noise_table(folder / f"ring_{node}.txt") for node in representatives}
+    return spectra, (folder / "control.raw" if control_supply is not None else None)
+
+
+def ring_noise_inputs(spectra, isf, states):
+    """Each class's sensitivity and its representative's noise at the held phases."""
+    result = {}
+    for node, item in isf.items():
+        tables = [spectra[index][node] for index in range(len(states))]
+        frequency = tables[0]["frequency"]
+        if any(not np.allclose(table["frequency"], frequency) for table in tables):
+            raise BenchError(f"the noise runs of node {node} have different frequencies")
+        result[node] = dict(item, noise_phase=[state["phases"][node] for state in states],
+                            noise_frequency=frequency, noise=np.array([t["onoise_spectrum"] ** 2 for t in tables]))
+    return result
+
+
+def control_noise_input(path, ring):
+    """Input-referred voltage noise (V^2/Hz) of the ring's control path and bias, its gain, and its largest devices.
+
+    The stage devices also move the supply's sensed current at a held
+    point, but their noise is the stage nodes' own and is counted there."""
+    body, nodes, _, _ = ring
+    vectors = jitter.read_ascii_raw(path)
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise BenchError(f"the control path's noise listing has no {name}")
+    stage_devices = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "Nn" and (words[1] in nodes or words[3] in nodes):
+            stage_devices.append(f"n.xring.{words[0].lower()}")
+    stage, missing = jitter.device_noise(vectors, stage_devices)
+    if missing or stage is None:
+        raise BenchError(f"the control path's listing lacks the stage devices {missing[:5]}")
+    control = vectors["onoise_spectrum"] ** 2 - stage
+    if np.any(control <= 0):
+        raise BenchError("the stage devices account for all of the supply's sensed noise")
+    gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+    devices = sorted({name[len("onoise_"):] for name in vectors if name.startswith("onoise_")
+                      and (name + "_id" in vectors or name + "_thermal" in vectors)} - set(stage_devices))
+    shares = []
+    for frequency in (1e3, 1e7):
+        at = int(np.argmin(np.abs(vectors["frequency"] - frequency)))
+        largest = sorted(devices, key=lambda device: -vectors[f"onoise_{device}"][at])[:3]
+        shares.append(f"at {vectors['frequency'][at]:.0e} Hz " + ", ".join(
+            f"{device} {vectors[f'onoise_{device}'][at] ** 2 / control[at] * 100:.0f}%" for device in largest))
+    return vectors["frequency"], control / gain ** 2, float(np.median(gain)), "; ".join(shares)
+
+
+def measure_noise_sources(env, text, band, vc, trims, ring, bias, runs):
+    """Sensitivities, stage and control-path noise of the ring, and pump noise, at one band and vc."""
+    isf, states, period, mean_supply = measure_isf(env, text, band, vc, bias["start"], ring, runs)
+    switched, pump_nodes = pump_operating_points(env, text, vc, trims, bias["icp"], runs)
+    bias_nodes = {name: value for name, value in pump_nodes[(trims[0], "up")].items() if name.startswith("xbias.")}
+    spectra, control = [], None
+    for index, state in enumerate(states):
+        found, raw = ring_noise(env, text, band, vc, ring, state, index, switched, bias_nodes,
+                                mean_supply if index == 0 else None, runs)
+        spectra.append(found)
+        control = raw or control
+    frequency, voltage, gain, shares = control_noise_input(control, ring)
+    print(f"    control path: {gain * 1e6:.1f} uA/V from vctrl to the ring's supply; input noise "
+          f"{np.sqrt(np.interp(1e3, frequency, voltage)) * 1e9:.0f} nV/rtHz at 1 kHz, "
+          f"{np.sqrt(np.interp(1e7, frequency, voltage)) * 1e9:.1f} at 10 MHz; {shares}", flush=True)
+    pumps = {(trim, state): pump_noise(env, text, vc, trim, state, switched, pump_nodes[(trim, state)], runs)
+             for trim in trims for state in PUMP_STATES}
+    return {"classes": ring_noise_inputs(spectra, isf, states), "control": (frequency, voltage), "pumps": pumps,
+            "gain": gain}
+
+
+def pump_noise_input(pumps, trim, duty):
+    states = {}
+    for state in PUMP_STATES:
+        tables = pumps[(trim, state)]
+        states[state] = {"duty": duty[state], "frequency": tables["vc"]["frequency"],
+                         **{output: table["onoise_spectrum"] ** 2 for output, table in tables.items()}}
+    return states
+
+
+def jitter_budget(env, text, bias, sets, calibrated, runs):
+    """Jitter of every pump set at N = 12.8, by source; an estimate, printed as such."""
+    cases, missing = jitter_cases(sets, calibrated)
+    if missing:
+        return None, missing
+    ring = ring_leaf(text)
+    print(f"  ring stage nodes {', '.join(ring[1])} on supply {ring[2]}; classes of like nodes: "
+          + "; ".join(", ".join(members) for members in ring[3]), flush=True)
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set, so the resistors' thermal noise has no temperature") from None
+    offsets = jitter.OFFSETS_HZ
+
+    # Sensitivities and device noise, once for each band and control voltage
+    measured = {}
+    for key in sorted({(case["band"], round(case["vc"], 6)) for case in cases.values()}):
+        band, vc = key
+        trims = sorted({case["trim"] for case in cases.values() if (case["band"], round(case["vc"], 6)) == key})
+        print(f"  band {band} at vc {vc:.4f} V: kicks into the ring, noise at {NOISE_PHASES} held points of its "
+              f"cycle and of its control path, and the pump's at trim {', '.join(map(str, trims))}", flush=True)
+        measured[key] = measure_noise_sources(env, text, band, vc, trims, ring, bias, runs)
+
+    # Free-running ring noise, the same for every pump set at a band and vc
+    for key, sources in measured.items():
+        carrier = JITTER_RATIO * REFERENCE_HZ
+        kvco_hz = next(case["kvco_hz"] for case in cases.values() if (case["band"], round(case["vc"], 6)) == key)
+        sources["ring"] = jitter.ring_stage_noise(offsets, sources["classes"], carrier)
+        sources["ring_control"] = jitter.frequency_noise_to_phase(offsets, *sources["control"], kvco_hz)
+        print(f"  free-running ring at 1 MHz, band {key[0]}: stages "
+              f"{jitter.dbc_from_psd(np.interp(1e6, offsets, sources['ring'])):.1f} dBc/Hz, control path "
+              f"{jitter.dbc_from_psd(np.interp(1e6, offsets, sources['ring_control'])):.1f} dBc/Hz (K_I = K_VCO "
+              f"over the path's gain, {kvco_hz / sources['gain'] * 1e-12:.2f} MHz/uA)", flush=True)
+
+    # Every pump set through its own loop
+    results, shaped_sets = {}, {}
+    integer = int(JITTER_RATIO)
+    ratios, mean = jitter.modulator_ratios(integer, round((JITTER_RATIO - integer) * 65536))
+    for label, case in cases.items():
+        sources = measured[(case["band"], round(case["vc"], 6))]
+        carrier = case["target"]
+        phase = jitter.modulator_sequence(case["loop"], case["f_ref"], ratios, mean)
+        lines = jitter.modulator_lines(phase[spur.WARM_CYCLES:], case["f_ref"])
+        up, down, lag = jitter.detector_duty(phase, ratios, mean, case["f_ref"], case["loop"]["reset_s"],
+                                             spur.WARM_CYCLES)
+        print(f"  {label}, band {case['band']}, trim {case['trim']}, vc {case['vc']:.4f} V: mean lag "
+              f"{lag * 1e12:+.2f} ps, up sources on {up * 100:.2f}% and down sources {down * 100:.2f}% of the "
+              f"period", flush=True)
+        inputs = {
+            "ring": sources["ring"],
+            "control": sources["ring_control"],
+            "filter": (case["kvco_hz"] / offsets) ** 2 * sum(jitter.resistor_noise(offsets, case["values"],
+                                                                                    temperature).values()),
+            "pump": jitter.pump_input_noise(offsets, case["values"],
+                                            pump_noise_input(sources["pumps"], case["trim"], {"up": up, "dn": down})),
+            "reference": np.full(len(offsets), jitter.psd_from_dbc(jitter.REFERENCE_FLOOR_DBC)),
+            "detector": np.full(len(offsets), jitter.psd_from_dbc(jitter.DETECTOR_FLOOR_DBC)),
+        }
+        shaped = jitter.output_spectra(offsets, case["values"], case["f_ref"], JITTER_RATIO, inputs)
+        result = jitter.summary(offsets, shaped, carrier, jitter.band_power(*lines))
+        results[label] = result
+        shaped_sets[label] = (shaped, lines)
+        print(f"    {label}: " + ", ".join(f"{jitter.LABELS[name]} {result[name] * 1e12:.3f} ps"
+                                            for name in jitter.SOURCES + ("modulator",))
+              + f"; total {result['total'] * 1e12:.3f} ps", flush=True)
+
+    return (results, shaped_sets), []
+
+
+def plot_jitter(env, results, shaped_sets):
+    """Phase noise by source for the worst pump set; the plain tt run copies it into doc/plots."""
+    label, _ = jitter.worst_set(results)
+    shaped, modulator = shaped_sets[label]
+    corner = env["SIGNOFF_CORNER"]
+    folder = Path(env["SIGNOFF_DIR"])
+    title = (f"Phase noise at 3.2 GHz (N = 12.8), {corner} corner, {label}: an estimate from the model's loop\n"
+             f"with schematic sensitivities (ring kicks, .noise at held points) and stated reference and detector "
+             f"floors")
+    path = jitter.plot(folder / f"phase_noise_{corner}.png", jitter.OFFSETS_HZ, shaped, modulator, title)
+
+    # Copy the plain typical run only, as the ring bench does with its plot
+    if corner == "tt" and folder.name == corner:
+        target = ROOT / "doc" / "plots" / "phase_noise_tt.png"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes(path.read_bytes())
+    return path
+
 def common_fits(env, measured, ladder, trim_currents, text):
     vdd = vdd_value(env)
     ring, departure = fit.ring_table(measured, vdd, SHAPE_BAND)
@@ -964,7 +1513,8 @@ def main(argv=None):
         return
 
     # Measure the blocks on transistors and fit the model
-    measured, ladder, trim_currents, divider, top, text = measure_blocks(env, runs)
+    bias = {}
+    measured, ladder, trim_currents, divider, top, text = measure_blocks(env, runs, bias=bias)
     pump = measure_pump(env, runs)
     with runs.part("fits"):
         sets = fitted_params(env, measured, ladder, trim_currents, divider, top, text, pump)
@@ -1006,6 +1556,14 @@ def main(argv=None):
         print(f"fractional spur at N = {SPUR_RATIO}, one whole modulator period at the reference rate", flush=True)
         spurs, spurless = spur_cases(sets, calibrated)
 
+    # Jitter at 3.2 GHz, an estimate from sensitivities and device noise
+    with runs.part("jitter budget"):
+        print(f"jitter budget at N = {JITTER_RATIO}: ring impulse sensitivity from kicks, device noise from "
+              f".noise at held points, shaped by each pump set's loop", flush=True)
+        budget, jitterless = jitter_budget(env, text, bias, sets, calibrated, runs)
+        if budget:
+            print(f"  plot: {plot_jitter(env, *budget)}", flush=True)
+
     # Figures
     runs.report("model bench")
     print("Figures from the model with the fitted blocks at this corner, worst over no mismatch and the highest "
@@ -1034,6 +1592,16 @@ def main(argv=None):
     else:
         print(f"frac_spur_dbc = {highest_spur(spurs):.2f}")
         print(f"frac_spur_dbc_nominal = {highest_spur(spurs, ['no mismatch']):.2f}")
+    if jitterless:
+        withheld("jitter_ps", jitterless)
+    else:
+        results = budget[0]
+        label, worst = jitter.worst_set(results)
+        print(f"jitter_ps and jitter_nominal_ps are estimates, not simulated random jitter: ring impulse "
+              f"sensitivities from kicks and device noise from .noise at held points, the modulator's quantization "
+              f"noise, and stated reference and detector floors, through the model's loop ({label} is the worst)")
+        print(f"jitter_ps = {worst * 1e12:.3f}")
+        print(f"jitter_nominal_ps = {results['no mismatch']['total'] * 1e12:.3f}")
 
 
 def command(argv=None):

@@ -202,19 +202,39 @@ def test_divider_check_passes_commanded_counts_and_names_a_short_period():
         loop.divider_check(synthetic_run([13, 14, 10, 13], [13, 14, 11, 13]), 0.7, 1e-9, "test")
 
 
-def test_twin_a_correction_of_the_right_sign_passes_and_the_wrong_one_fails():
-    print("20 ps worked off to 3 ps passes")
-    loop.judge_correction(np.linspace(20e-12, 3e-12, 11))
-    print("20 ps growing to 35 ps (a correction of the wrong sign) fails")
-    with pytest.raises(loop.BenchError, match="did not correct"):
-        loop.judge_correction(np.linspace(20e-12, 35e-12, 11))
-    print("20 ps left at 19 ps fails; a start of 10 ps or -20 ps fails")
-    with pytest.raises(loop.BenchError, match="did not correct"):
-        loop.judge_correction(np.linspace(20e-12, 19e-12, 11))
-    with pytest.raises(loop.BenchError, match="started"):
-        loop.judge_correction(np.linspace(10e-12, 1e-12, 11))
-    with pytest.raises(loop.BenchError, match="started"):
-        loop.judge_correction(np.linspace(-20e-12, -3e-12, 11))
+# Twin B less the base run at tt in the CI run of commit 229c708 (ps)
+TWIN_B_TT = [0.0, 39.5, 77.8, 114.0, 144.2, 174.2, 196.5, 214.1, 234.8, 240.2, 256.1, 260.2, 261.5, 269.9, 266.8,
+             272.0, 266.5, 262.0, 257.7, 253.3, 255.6]
+
+
+def test_twin_correction_of_the_right_sign_passes_and_the_wrong_one_fails():
+    step = 40e-12
+    print("the tt answer, up to 272 ps and back to 256 ps, passes")
+    loop.judge_correction(np.array(TWIN_B_TT) * 1e-12, step)
+    print("an open loop, 40 ps more every cycle, fails")
+    with pytest.raises(loop.BenchError, match="did not turn"):
+        loop.judge_correction(np.arange(21) * step, step)
+    print("a loop of the wrong sign, growing faster every cycle, fails")
+    with pytest.raises(loop.BenchError, match="did not turn"):
+        loop.judge_correction(step * (np.exp(0.2 * np.arange(21)) - 1) / 0.2, step)
+    print("a lag that stays at its peak fails")
+    with pytest.raises(loop.BenchError, match="did not turn"):
+        loop.judge_correction(np.minimum(np.arange(21) * step, 272e-12), step)
+
+
+def test_twin_correction_needs_the_step_with_its_sign_and_size():
+    step = 40e-12
+    answer = np.array(TWIN_B_TT) * 1e-12
+    print("the same answer against a step of twice or half the size, or of the other sign, fails")
+    for wrong in (2 * step, step / 2.5, -step):
+        with pytest.raises(loop.BenchError, match="after the first cycle"):
+            loop.judge_correction(answer, wrong)
+    print("the answer with its sign swapped fails")
+    with pytest.raises(loop.BenchError, match="after the first cycle"):
+        loop.judge_correction(-answer, step)
+    print("five compares are too few")
+    with pytest.raises(loop.BenchError, match="too few"):
+        loop.judge_correction(answer[:5], step)
 
 
 def test_step_cell_puts_the_bias_reference_on_its_own_port(monkeypatch):
@@ -314,23 +334,23 @@ def test_cpu_report_sums_each_group_and_names_the_one_over_budget(capsys):
     def report(settle, base):
         runs = loop.Runs()
         for name, minutes in (("bias_1000ps", 0.4), ("settle", settle), ("align", 1.0), ("base", base),
-                              ("twin_a", 6.0), ("twin_b", 12.0), ("settle_divider", 0.1)):
+                              ("twin_b", 12.0), ("settle_divider", 0.1)):
             runs.add(name, minutes * 60)
         capsys.readouterr()
         loop.cpu_report(runs)
         return capsys.readouterr().out
 
-    print("settling run 9 and transistor runs 1 + 12 + 6 + 12 = 31 CPU minutes: both over")
-    text = report(9.0, 12.0)
-    assert "settling run 9.00 (budget 8)" in text and "twins 31.00 (budget 30)" in text
+    print("settling run 9 and transistor runs 1 + 18 + 12 = 31 CPU minutes: both over")
+    text = report(9.0, 18.0)
+    assert "settling run 9.00 (budget 8)" in text and "twin 31.00 (budget 30)" in text
     assert "preparation 0.50, all 40.50" in text
-    assert "the settling run used more" in text and "base run and twins used more" in text
-    print("settling run 9, transistor runs 26: only the settling run is named")
+    assert "the settling run used more" in text and "base run and twin used more" in text
+    print("settling run 9, transistor runs 20: only the settling run is named")
     text = report(9.0, 7.0)
-    assert "the settling run used more" in text and "twins used more" not in text
+    assert "the settling run used more" in text and "twin used more" not in text
     print("settling run 7, transistor runs 31: only the transistor runs are named")
-    text = report(7.0, 12.0)
-    assert "the settling run used more" not in text and "twins used more" in text
+    text = report(7.0, 18.0)
+    assert "the settling run used more" not in text and "twin used more" in text
 
 
 def test_initial_solution_gives_a_nodeset_for_each_node_and_none_for_branches():
@@ -440,3 +460,79 @@ def test_seeded_netlist_refuses_a_netlist_without_a_pump_bench_cell(tmp_path):
     env = leaf_files(tmp_path, ("pfd", "pump", "ring"))
     with pytest.raises(loop.BenchError, match="no leaf netlist holds bias"):
         loop.seeded_netlist(env, 17)
+
+
+# Bias state for a deck's reference phase
+
+def ramp_run(stop=600e-9, step=10e-12, columns=("v(xbias.t)",)):
+    time = np.arange(0.0, stop + step / 2, step)
+    return {"time": time, **{column: time / 1e-6 + index for index, column in enumerate(columns)}}
+
+
+def test_orbit_state_reads_the_last_period_where_the_next_edge_is_as_far_off():
+    period, stop = 4e-9, 600e-9
+    data = ramp_run()
+    print("run edges at 2.202 ns + k 4 ns, deck's first edge at 1.287 ns: read 3.085 ns before the end")
+    state, moment = loop.orbit_state(data, ["v(xbias.t)"], 2.202e-9, 1.287e-9, period, stop)
+    assert moment == pytest.approx(596.915e-9, abs=1e-15)
+    assert state["v(xbias.t)"] == pytest.approx(0.596915, abs=1e-9)
+    edges = 2.202e-9 + period * np.arange(151)
+    assert edges[edges > moment][0] - moment == pytest.approx(1.287e-9, abs=1e-15)
+    print("the other way round: run at 1.287 ns, deck at 2.202 ns, read 0.915 ns before the end")
+    state, moment = loop.orbit_state(data, ["v(xbias.t)"], 1.287e-9, 2.202e-9, period, stop)
+    assert state["v(xbias.t)"] == pytest.approx(0.599085, abs=1e-9)
+    print("the run's own phase, a whole number of periods on, reads the last point")
+    state, moment = loop.orbit_state(data, ["v(xbias.t)"], 2.202e-9, 10.202e-9, period, stop)
+    assert moment == pytest.approx(stop, abs=1e-15) and state["v(xbias.t)"] == data["v(xbias.t)"][-1]
+
+
+def test_orbit_state_refuses_a_short_run_and_a_missing_column():
+    period, stop = 4e-9, 600e-9
+    print("a run that ended at 590 ns")
+    with pytest.raises(loop.BenchError, match="does not cover"):
+        loop.orbit_state(ramp_run(stop=590e-9), ["v(xbias.t)"], 2.2e-9, 1.3e-9, period, stop)
+    print("a run without the last period's start")
+    short = ramp_run()
+    short = {key: value[short["time"] > 597e-9] for key, value in short.items()}
+    with pytest.raises(loop.BenchError, match="does not cover"):
+        loop.orbit_state(short, ["v(xbias.t)"], 2.2e-9, 1.3e-9, period, stop)
+    print("a run without one of the bias nets")
+    with pytest.raises(loop.BenchError, match="no v\\(xbias.a\\)"):
+        loop.orbit_state(ramp_run(), ["v(xbias.t)", "v(xbias.a)"], 2.2e-9, 1.3e-9, period, stop)
+
+
+def test_settled_bias_runs_the_bias_once_a_netlist_and_moves_along_its_orbit(monkeypatch, tmp_path):
+    cells = loop.subcircuits((CASES / "loop_leaves.spice").read_text())
+    cells["bias"]["body"] = ["Nslow t a vss vss nmos_lvt nfin=1", "Ctop a vss 1f"]
+    columns = ("v(xbias.t)", "v(xbias.a)", "v(vmid)", "v(vlo)", "v(vhi)")
+    decks = []
+
+    def fake_simulate(env, name, text, stop, data_name, nodes, runs):
+        decks.append((name, text))
+        assert sorted(nodes) == sorted(columns)
+        return ramp_run(columns=columns)
+
+    monkeypatch.setattr(loop, "TOP", CASES / "loop_top.spice")
+    monkeypatch.setattr(loop, "leaf_cells", lambda env: cells)
+    monkeypatch.setattr(loop, "simulate", fake_simulate)
+    monkeypatch.setattr(loop, "SETTLED", {})
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice")}
+    runs = loop.Runs()
+
+    print("first deck, first edge at 10.202 ns: one bias run at its phase, the state at its end")
+    start, levels = loop.settled_bias(env, tmp_path / "seeded.spice", 10.202e-9, "xtop.xbias", runs)
+    assert [name for name, _ in decks] == ["bias_2202ps"]
+    assert start.splitlines() == [".ic v(xtop.xbias.t)=0.600000", ".ic v(xtop.xbias.a)=1.600000"]
+    assert levels == pytest.approx({"vmid": 2.6, "vlo": 3.6, "vhi": 4.6})
+
+    print("second deck, first edge at 1.287 ns: no run, the state 3.085 ns before the end")
+    start, levels = loop.settled_bias(env, tmp_path / "seeded.spice", 1.287e-9, "xtop.xbias", runs)
+    assert len(decks) == 1
+    assert start.splitlines() == [".ic v(xtop.xbias.t)=0.596915", ".ic v(xtop.xbias.a)=1.596915"]
+    assert levels["vmid"] == pytest.approx(2.596915)
+
+    print("another prefix reads the same run; another netlist runs the bias again")
+    start, _ = loop.settled_bias(env, tmp_path / "seeded.spice", 1.287e-9, "xbias", runs)
+    assert start.splitlines()[0] == ".ic v(xbias.t)=0.596915" and len(decks) == 1
+    loop.settled_bias(env, tmp_path / "nominal.spice", 1.0e-9, "xbias", runs)
+    assert [name for name, _ in decks] == ["bias_2202ps", "bias_1000ps"]

@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+# Wire-load sweep and corner crossings
+
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "sinter_tile.toml"
+LIMITS = ROOT / "signoff" / "sinter_tile.limits.toml"
+FOLDER = ROOT / "build" / "sweeps"
+
+CORNERS = ("tt", "ss", "ff")
+
+# Wire loads doubled on from the 0.3 fF that CI runs; the count of steps bounds the sweep
+WIRE_LOADS = (6e-16, 1.2e-15, 2.4e-15, 4.8e-15)
+WIRE_ROWS = {"ring": ("band_low", "band_high", "band_overlap"), "limit": ("limit_margin",),
+             "pump": ("pump_net", "pump_each")}
+
+# Each block's shortest bench, at the crossings of process with temperature, supply and passives
+CROSSINGS = {
+    "slow_cold": ("ss", {"temp": "-40"}),
+    "fast_hot_low": ("ff", {"temp": "125", "vdd": "0.665"}),
+    "slow_passives_low": ("ss", {"rscale": "0.8", "cscale": "0.8"}),
+    "fast_passives_high": ("ff", {"rscale": "1.2", "cscale": "1.2"}),
+}
+CROSSING_BENCHES = ("ring", "limit", "pump", "forced", "spur")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def figures(text):
+    """Every `name = number` line of a bench's output; a repeated name keeps its last value."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SweepError(f"unreadable figure line: {line!r}") from None
+    return found
+
+
+def row_limits(path=LIMITS):
+    """Name, bench, figure and bounds of each locked row."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"cannot read {path}: {error}") from None
+    rows = {}
+    for spec in table.get("spec", []):
+        if "name" not in spec or "." not in spec.get("figure", ""):
+            raise SweepError(f"{path}: a row without a name or a BENCH.FIGURE figure: {spec}")
+        bench, _, figure = spec["figure"].partition(".")
+        rows.setdefault(spec["name"], (bench, figure, spec.get("min"), spec.get("max")))
+    return rows
+
+
+def misses(value, low, high):
+    return value is None or (low is not None and value < low) or (high is not None and value > high)
+
+
+def first_failure(loads, values, low, high):
+    """The first load at which a row is missed, and the last at which it held, over loads in rising order."""
+    held = None
+    for load, value in zip(loads, values):
+        if misses(value, low, high):
+            return load, held
+        held = load
+    return None, held
+
+
+def run_folder(corner, settings):
+    """The folder that signoff sim names after a corner and its settings."""
+    return corner + "".join(f"_{key}_{float(settings[key])}" for key in sorted(settings))
+
+
+def run_label(corner, settings):
+    return " ".join([corner] + [f"{key}={float(settings[key])}" for key in sorted(settings)])
+
+
+def run_bench(bench, corner, settings, name):
+    """One bench at one corner through signoff sim, and the figures it printed."""
+    out = FOLDER / name
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    for key, value in settings.items():
+        command += ["--at", f"{key}={value}"]
+    print(f"start {name}: {' '.join(command[2:])}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (FOLDER / f"{name}.log").write_text(result.stdout + result.stderr)
+
+    # Read the bench's own log, because signoff sim prints its verdicts, not every line.
+    # Rows with their own wire load add runs of their own, so take the folder of these settings.
+    log = out / "spec" / bench / run_folder(corner, settings) / "command.log"
+    if not log.is_file():
+        print(f"done {name}: no log at {log}", flush=True)
+        return {}, f"no run (exit {result.returncode})"
+    found = figures(log.read_text(errors="replace"))
+    stopped = f"{bench} {run_label(corner, settings)}: the command of bench" in result.stdout
+    status = "ran" if found and not stopped else f"stopped ({log})"
+    print(f"done {name}: {status}, {len(found)} figures", flush=True)
+    return found, status
+
+
+def wire_sweep(jobs):
+    rows = row_limits()
+    tasks = [(bench, corner, load) for bench in WIRE_ROWS for corner in CORNERS for load in WIRE_LOADS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda task: run_bench(task[0], task[1], {"cwire": f"{task[2]:g}"},
+                                                       f"wire_{task[0]}_{task[1]}_{task[2]:g}"), tasks))
+    table = dict(zip(tasks, results))
+
+    lines = ["# Wire-load sweep", "", f"Generated by benches/sweeps.py wire (make wire-sweep); schematic runs of "
+             f"`signoff sim` at each corner with --at cwire.", ""]
+    for bench, names in WIRE_ROWS.items():
+        for row in names:
+            _, figure, low, high = rows[row]
+            lines += [f"## {row} ({bench}.{figure}, min {low}, max {high})", "",
+                      "| cwire (fF) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+            for load in WIRE_LOADS:
+                cells = []
+                for corner in CORNERS:
+                    found, status = table[(bench, corner, load)]
+                    value = found.get(figure)
+                    cells.append(f"{value:g}" if value is not None else status)
+                lines.append(f"| {load * 1e15:g} | " + " | ".join(cells) + " |")
+            lines.append("")
+            for corner in CORNERS:
+                values = [table[(bench, corner, load)][0].get(figure) for load in WIRE_LOADS]
+                failed, held = first_failure(WIRE_LOADS, values, low, high)
+                text = (f"first missed at {failed * 1e15:g} fF, held at {held * 1e15:g} fF" if failed and held
+                        else f"missed at every load" if failed else f"held to {WIRE_LOADS[-1] * 1e15:g} fF")
+                lines.append(f"- {corner}: {text}")
+            lines.append("")
+    return "\n".join(lines)
+
+
+def crossings(jobs):
+    tasks = [(bench, name) for name in CROSSINGS for bench in CROSSING_BENCHES]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda task: run_bench(task[0], CROSSINGS[task[1]][0], CROSSINGS[task[1]][1],
+                                                       f"cross_{task[1]}_{task[0]}"), tasks))
+    lines = ["# Corner crossings", "", "Generated by benches/sweeps.py crossings (make crossings); schematic runs of "
+             "`signoff sim` with --at.", ""]
+    for (bench, name), (found, status) in zip(tasks, results):
+        corner, settings = CROSSINGS[name]
+        where = ", ".join(f"{key} {value}" for key, value in settings.items())
+        shown = ", ".join(f"{key} {value:g}" for key, value in found.items())
+        lines.append(f"- {name} ({corner}, {where}), {bench}: {status}; {shown}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="wire-load sweep and corner crossings, outside CI")
+    parser.add_argument("mode", choices=("wire", "crossings"))
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    text = wire_sweep(args.jobs) if args.mode == "wire" else crossings(args.jobs)
+    path = FOLDER / f"{args.mode}.md"
+    path.write_text(text)
+    print(text)
+    print(f"written: {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SweepError as error:
+        sys.exit(f"sweep failed: {error}")

@@ -1,0 +1,4 @@
+# A row with no figure, for the sweep tests
+[[spec]]
+name = "limit_margin"
+min = 10
