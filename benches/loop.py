@@ -46,7 +46,9 @@ SETTLE_LEAST = 350e-9
 SETTLE_MOST = 500e-9
 ESTIMATE_SPAN = 2e-6
 SETTLE_AUX_DELAY = 4
-SETTLE_MAX_STEP = 40e-12
+# The settling deck's quiet stretches take steps of up to 80 ps, for about
+# 7% fewer iterations than 40 ps (doc/notes/loop-cpu-room.md).
+SETTLE_MAX_STEP = 80e-12
 START_WINDOW = 20e-9
 FORCED_MARGIN = 2e-9
 FORCED_STOP = 0.1e-9
@@ -83,8 +85,8 @@ SETTLE_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 reltol=2e-3 vntol=1e-5 ab
 TRANSISTOR_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 vntol=1e-5 abstol=1e-10 klu"
 # ngspice sets trtol to 1 in any deck with an XSPICE device and ignores
 # .options trtol there, so these decks set the control variable xtrtol
-# instead (doc/notes/loop-cpu.md).  KLU factors the whole decks in about
-# two thirds of the time of the default solver, with the same steps
+# instead (doc/notes/loop-cpu.md).  KLU factors and solves the whole decks
+# in a fifth less time than the default solver, on the same time points
 # (doc/notes/loop-cpu-room.md).
 SETTLE_XTRTOL = 2
 TRANSISTOR_XTRTOL = 7

@@ -44,8 +44,10 @@ RING_KICK = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
 # enough for WINDOW_PERIODS at RESOLVE below the target; a slower band is
 # only known to lie below that. Halving the codes took three or four runs
 # where a staircase of all eight bands cost about twice the CPU time.
-RING_STARTUP = 0.4e-9
-RING_SETTLE = 0.2e-9
+# The drift-compensated ring takes about 1 ns from its .ic start and 0.5 ns
+# after a step of vctrl to settle, so the windows open no sooner.
+RING_STARTUP = 1.0e-9
+RING_SETTLE = 0.5e-9
 RESOLVE = 1.3
 WINDOW_PERIODS = 1.5
 SLOPE_STEP = 0.05

@@ -66,11 +66,12 @@ Findings on the plan
      - high
      - A cell switched out is held in its state just after firing its mod
        output. The divider model tracks each cell's phase.
-     - limit bench with modulator sequences and directed 7/8 and 15/16 steps
-       on transistors (pending). Until then `make divider-check` counts every
-       period across 7/8 and 15/16 at tt, ss and ff (not in CI), and the
-       transistor loop runs check every divider period against its ratio.
-       The model's divider tracks each cell's state.
+     - limit bench at every corner: the divider on transistors plays the
+       directed steps 7 8 7 16 15 16 7 and three periods of the modulator at
+       each of N = 8.1, 12.8 and 15.9 at 1.6 times the ring's highest
+       limited top, and counts every output period against its ratio. The
+       transistor loop runs check every divider period too, and the model's
+       divider tracks each cell's state.
    * - DR-6
      - The modulator moves each divider edge by -2.1 to +2.2 VCO periods, so
        windows bounded by reference rising edges rarely agree 64 times in a
@@ -93,8 +94,11 @@ Findings on the plan
      - medium
      - Budget redone at 6.5 ps worst, with the replica servo matching up
        and down. The model uses the worst seed's currents.
-     - model row jitter (pending). The model bench already takes the worst
-       seeds' currents for its other rows.
+     - model row jitter at every corner: the budget (model/jitter.py)
+       takes each pump set's currents and reset overlap into the modulator's
+       noise and prints jitter_ps, the worst set, and jitter_nominal_ps. The
+       row is missed (about 13 ps at tt, an estimate) because of the ring's
+       control-path noise, not the pumps (pending).
    * - DR-9
      - A whole transistor loop needs 1.5 to 2.7 us simulated, 35 to 100
        minutes a corner, and the planned fallback compared the model with
@@ -108,9 +112,11 @@ Findings on the plan
        step run against it for the count and sign, each printing its CPU
        minutes. The loop bench now runs the split of R3-6 at every corner:
        a settling run with a fitted behavioural ring and divider, and a
-       base run in lock on transistors with a phase twin and a 1%
-       reference-step twin, the latter compared with the model for
-       step_error_pct.
+       base run in lock on transistors with a 1% reference-step twin,
+       whose first ten of twenty cycles give the count and sign and whose
+       whole answer is compared with the model for step_error_pct (a
+       separate 20 ps phase twin was dropped to keep CI within its CPU
+       limit, doc/notes/loop-one-twin.md).
    * - DR-10
      - A stopped reference leaves lock at 1 and loss_of_lock at 0 while vc
        runs to 0.
@@ -158,9 +164,10 @@ the case stands on the pending list until that part and its test exist.
        band bottoms no more than 1.10x apart, or the logic searches again
        when vc leaves 0.25 to 0.45 V. The drift budget is then measured on
        transistors with the bias leaf.
-     - open, listed: the search and the DVFS sequencer are not built.
-       The loop bench at tt shows the case: its search at V_hi = 0.48 V
-       picks band 4, whose preset lands at vc = 0.464 V.
+     - see R3-3 and R3-4: the drift is cut from 17 to 38% to 6.3 to 8.4%,
+       and the drift bench's row ring_room checks the room over every
+       calibration and moved temperature and supply (missed at ss by 1.2%,
+       pending).
    * - 2
      - V_hi and V_lo made as a current through a resistor follow the
        resistor spread, so the two levels close up at ff and spread past
@@ -204,7 +211,11 @@ the case stands on the pending list until that part and its test exist.
      - The limit bench drives the transistor divider from the transistor
        ring, switches between the DVFS band codes both ways at several
        ring phases, and checks every divider period.
-     - open, listed: the limit bench is not built.
+     - limit bench at every corner: the transistor ring, fed by the bias
+       leaf and loaded by the divider's first cell, switches 7 to 6, 6 to 1,
+       1 to 6 and 6 to 7 at four phases of a ring period each, and every
+       first-cell period is counted in ring cycles (16 cases, no miss at tt,
+       ss and ff in CI).
    * - 6
      - The seed with the highest net pump current is worst for phase margin
        but not for settling, which the lowest net current slows.
@@ -260,19 +271,27 @@ the plan or the design, and no requirement was eased.
      - At ss, -40 C and 0.735 V the top band falls short of 4.0 GHz, and at
        ff, 125 C and 0.665 V the bottom band stays above 2.0 GHz.
      - high
-     - Ring range at the crossings, or the drift cut.
-     - pending with the ring's range and drift. The model bench already
-       shows the low end at the ff corner itself: its row
-       model_calibration finds no band that brackets 2.0 GHz there.
+     - The drift is cut at its cause: the offset is one gate-source
+       voltage over a resistor, which falls as the part heats at the rate
+       the converter's current rises, and a resistor from vdd cancels the
+       supply part (doc/notes/ring-drift-split.md). The bands are a
+       thermometer bank 1.18 apart covering 4.3 times at tt.
+     - project rows band_low_hot (ff, 125 C, 0.665 V) and band_high_cold
+       (ss, -40 C, 0.735 V), which the drift bench measures on its way,
+       and model_calibration at ff.
    * - R3-4
      - V_mid follows the supply, so a part calibrated at 0.665 V and then
        heated leaves too little room in vc for the ring's drift.
      - high
-     - Bands about 1.155x apart, and the drift cut or tracked by the
-       logic.
-     - pending with the ring's range and drift. The logic bench runs the
-       case (calibrated at -40 C and 0.665 V, heated to 125 C) and lists
-       it as a miss.
+     - The drift cut (R3-3). The bands are 1.18 apart, not 1.155, because
+       every ring current now rests on a resistor and the ring follows
+       1/(R C) over the passive spread (doc/notes/ring-passive-spread.md).
+     - drift bench row ring_room at every corner: the calibration's band
+       choice at each of the four temperature and supply extremes, then the
+       locked vc at every other one. Met at tt and ff, missed at ss by
+       1.2% because the upper bands still drift more than band 3, on which
+       the offset's slope was balanced (pending). The logic bench's heating
+       case stays a listed miss with it.
    * - R3-5
      - The lock row could not tell an open loop, because the run started
        within 100 ppm and 5 ps of its balance.
@@ -285,8 +304,10 @@ the plan or the design, and no requirement was eased.
      - The whole loop settling on transistors needs 74 to 147 CPU minutes a
        corner, past the CI budget.
      - high
-     - The split at every corner, tt included, with one base run serving
-       both twins. The whole loop at tt is the make target loop-whole.
+     - The split at every corner, tt included, with one base run and one
+       twin, whose frequency step also carries the count and sign check
+       (doc/notes/loop-one-twin.md). The whole loop at tt is the make
+       target loop-whole.
      - loop bench CPU report of every run, and each closing note's CI time.
        The transistor runs still take 30 to 44 CPU minutes a corner
        against the 30 planned (doc/notes/loop-cpu.md).

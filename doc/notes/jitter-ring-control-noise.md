@@ -21,3 +21,17 @@ redesign. The estimate points at a lower head ratio, larger offset and
 mirror devices, or an RC low-pass on the head's gate well above the loop
 bandwidth. The bench's log names the control path's largest devices at 1
 kHz and 10 MHz, so one model bench run checks a redesign.
+
+## With the drift-compensated ring
+
+The ring leaf's control path was rebuilt for its drift (the offset is now a
+gate-source voltage over a resistor, and the head mirror copies 19.5
+times). The CI run of commit 5d6fb89 gives jitter_ps = 13.44, 14.80 and
+13.45 ps at tt, ss and ff (estimate), still over 12 ps. At tt the control
+path gives 12.2 ps of the 13.2, with 783 nV/rtHz at 1 kHz and 94.8 nV/rtHz
+at 10 MHz referred to vctrl, Npsum 59%, Rcomp 12% and Rdeg 5% of it at
+10 MHz; the ring stages give 3.7 ps and the modulator 3.0 ps (scratch model
+bench run on the same ring). The next cut is the same as above: more
+current in Npsum's branch with a lower head ratio, or Npsum longer and in
+stronger inversion. An RC filter on the head's gate barely helps, because
+the integral is set near the loop bandwidth.

@@ -4,7 +4,7 @@ The power bench must stay within 1.0 CPU minutes at tt. Its first version
 took 1.29: 0.93 for the whole deck of 4.5 ns, 0.12 for a pair of ring levels
 to place 4.0 GHz, 0.15 for the band search and 0.06 for the bias leaf's
 orbit (`signoff sim signoff/sinter_tile.toml power --corner tt`, schematic,
-with other helpers' runs on the machine).
+with other runs on the machine).
 
 The whole deck is the cost. Its operating point needed about 1000 Newton
 iterations of gmin stepping (8 to 9 s), and its transient about 7200
