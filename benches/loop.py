@@ -46,9 +46,9 @@ SETTLE_LEAST = 350e-9
 SETTLE_MOST = 500e-9
 ESTIMATE_SPAN = 2e-6
 SETTLE_AUX_DELAY = 4
-# The settling deck's quiet stretches take steps of up to 80 ps, for about
-# 7% fewer iterations than 40 ps (doc/notes/loop-cpu-room.md).
-SETTLE_MAX_STEP = 80e-12
+# An 80 ps largest step saved about 7% of the settling deck's iterations but
+# stopped at ff on the drift-compensated ring (doc/notes/loop-cpu-room.md).
+SETTLE_MAX_STEP = 40e-12
 START_WINDOW = 20e-9
 FORCED_MARGIN = 2e-9
 FORCED_STOP = 0.1e-9

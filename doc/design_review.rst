@@ -309,8 +309,9 @@ the plan or the design, and no requirement was eased.
        (doc/notes/loop-one-twin.md). The whole loop at tt is the make
        target loop-whole.
      - loop bench CPU report of every run, and each closing note's CI time.
-       The transistor runs still take 30 to 44 CPU minutes a corner
-       against the 30 planned (doc/notes/loop-cpu.md).
+       In the CI run of commit 5d6fb89 the align, base and twin runs took
+       21.0, 17.2 and 24.7 CPU minutes at tt, ss and ff against the 30
+       planned, and the whole CI 180.6 CPU minutes.
    * - R3-7
      - A 20-cycle phase comparison cannot see the auxiliary pump or C1.
      - high
@@ -319,9 +320,11 @@ the plan or the design, and no requirement was eased.
        model row draws C1 at a quarter of its value
        (doc/notes/fault-circuit-model.md).
      - loop bench row agreement at every corner, and fault_circuit_model
-       against phase_margin. The row is met at tt and ff and missed at ss,
-       where the transistor loop answers as if its pump gain were about 20%
-       higher than the model's (doc/notes/loop-agreement-ss.md, pending).
+       against phase_margin. With the first cut's ring the row was missed
+       at ss (25.89%, doc/notes/loop-agreement-ss.md). With the
+       drift-compensated ring the CI run of 5d6fb89 gives 4.53, 18.50 and
+       6.03% at tt, ss and ff, so it is met; its cause at ss was not
+       found.
    * - R3-8
      - The PFD's operating point gave NaN at -40 C, the filter's DC
        solution was false at ff and cold, and the pump's ibias sat at
@@ -334,4 +337,9 @@ the plan or the design, and no requirement was eased.
        cascodes, so icp no longer follows the pump's input voltage.
      - pump bench at ff (PFD and bias), the filter leaf alone at ff and
        -40 C through the forced-level bench's leaf mode, and the loop bench
-       at ss and ff.
+       at ss and ff. The crossings (`make crossings`, doc/crossings.rst)
+       ran each block's shortest bench at slow and cold, fast and hot at
+       the low supply, and with the passives against the transistors; the
+       forced-level and limit benches were mended there, and two open
+       cases (pump_each at ff with high passives, the spur bench's trim
+       rule at ss with low passives) are listed.

@@ -35,9 +35,9 @@ corner.
 
 Every figure below comes from one CI run, `signoff run
 signoff/sinter_tile.toml` on a clean clone with an empty HOME (2026-12-21,
-commit 5d6fb89), except power and the reference spur, which come from the
-runs after the spur bench's ring windows were lengthened (commit CI4_COMMIT,
-named in the row).
+commit 5d6fb89), except power and the reference spur, which come from
+`signoff sim` runs of the benches of commit 3e35cb9, after the spur
+bench's ring windows were lengthened for the new ring.
 
 | Row (limit) | tt | ss | ff | Bench and source |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ named in the row).
 | pump_each: each pump's error, worst of 32 seeds (at most 20%) | 9.63% | 11.88% | 18.94% | pump; schematic |
 | pump_net and pump_each with every wire load doubled (stretch) | 18.31%, 9.77% | 20.85%, 11.78% | 28.07%, 19.11% | pump, cwire = 0.3 fF; schematic |
 | forced_level, forced_sink (at most 5 and 2.4 mV), forced_step (printed) | 0.409, 0.050, 117.03 mV | 0.329, 0.416, 135.84 mV | 0.550, 0.173, 99.75 mV | forced; schematic, no mismatch |
-| ref_spur: reference spur in integer mode (at most -35 dBc) | -71.69 dBc | -75.88 dBc | -67.20 dBc | spur; schematic, ring K_VCO measured (runs of commit CI4_COMMIT's bench) |
+| ref_spur: reference spur in integer mode (at most -35 dBc) | -71.69 dBc | -75.88 dBc | -67.20 dBc | spur; schematic, ring K_VCO measured (signoff sim runs of the bench of commit 3e35cb9) |
 | power: supply power at 4.0 GHz (at most 45 mW) | 1.125 mW | | | power; analog 0.698 mW schematic, logic 0.426 mW estimated from the synthesised netlist |
 | bw_low, bw_high: least and greatest loop bandwidth (at least 3, at most 6 MHz) | 3.742, 5.109 MHz | 3.394, 5.392 MHz | 3.710, 4.372 MHz | model, worst of no mismatch and the highest and lowest net-current seeds |
 | phase_margin: least over bands (at least 50 degrees) | 58.67 | 53.76 | 58.15 | model, same |
@@ -154,7 +154,6 @@ at tt on its own and takes 0.70 CPU minutes.
 
 ## Getting started
 
-
 On a fresh clone, with the tools below installed, one command runs the main
 job, the loop bench at the typical corner:
 
@@ -165,8 +164,12 @@ and one command passes the tests:
     make test
 
 Both build what they need first (Python packages into build/venv, the leaf
-netlists, the modulator for d_cosim). `make loop` costs about 50 CPU minutes
-and about 25 minutes of wall time on four cores.
+netlists, the modulator for d_cosim). `make loop` costs about 30 CPU minutes
+and about 20 minutes of wall time.
+
+Longer runs are make targets outside CI, whose results are recorded in the
+documents: `make wire-sweep` (doc/wire_loads.rst), `make crossings`
+(doc/crossings.rst), `make loop-whole` and `make divider-check`.
 
 ## Tools
 

@@ -28,3 +28,9 @@ trim 3 and no mismatch the same comparison gave 4.8% and 4.9%
 
 Still open. Recorded attempts: the run above, the pump's trim ratio for
 seed 17, and the model's sensitivity to each current.
+
+With the drift-compensated ring (band 6, trim 2 at ss) the CI run of
+commit 5d6fb89 gives step_error_pct = 18.50% at ss (phase 15.29%, vx
+18.50%), within the 20% row. The row is met, but the transistor loop
+still answers more strongly than the model at ss, and the cause above was
+not found.

@@ -26,9 +26,9 @@ CPU minutes of the loop bench in the CI run of 229c708:
 | whole bench | 43.27 | 38.42 | 49.25 |
 
 In a whole deck nearly all the time goes into the FinFET model. A profile
-of 2 ns of the tt base deck (`perf record` on ngspice) put 83% of the
-samples in bsimcmg.osdi and the libm calls that it makes, and 5% in the
-matrix factor and solve. Every Newton iteration evaluates all of the
+of 2 ns of the tt base deck (`perf record` on ngspice) put about 80% of
+the samples in bsimcmg.osdi and the libm calls that it makes, and its
+`rusage` put 5% of the time in the matrix factor and solve. Every Newton iteration evaluates all of the
 deck's 500 or so FinFETs, so the CPU time follows the number of
 iterations. The deck's `rusage` showed 3.7 iterations a time point and 27%
 of the time points rejected, all of them by the truncation error (itl4 = 30
@@ -103,6 +103,7 @@ Differences are against the CI run of 229c708.
 |---|---|---|---|---|---|
 | CI, tt | 4.49 | 5.37, 5.19 | | | as commanded |
 | kept with 4 ps and xtrtol 9, tt (tt) | 3.44 | 4.67, 5.17 | 0.3 ps | 3.2 ps, 4 uV | the same |
+| kept, tt, replayed (tt_f1) | 3.44 | 5.67, 5.01 | 0.3 ps | 1.2 ps, 7 uV | the same |
 | kept with xtrtol 8, tt, replayed (tt_f2) | 3.44 | 4.99, 5.41 | 0.8 ps | 3.5 ps, 4 uV | the same |
 | CI, ss | 25.40 | 18.63, 25.89 | | | as commanded |
 | KLU alone, ss, replayed from CI (ss_klu) | 25.40 | 18.44, 25.56 | 0.6 ps | 0.7 ps, 6 uV | the same |
@@ -140,8 +141,8 @@ failed on them (time must increase), so it was not kept either.
   still drifting by about 3 uV a period there. This saves one 600 ns run,
   0.37 to 0.40 CPU minutes, at every corner.
 
-Together they moved step_error_pct by -0.58 and -0.38 percentage points at
-ss and ff (vx in both), twin B's lags by 1.1 and 1.0 ps at most, and
+Together they moved step_error_pct by +0.30, -0.58 and -0.38 percentage
+points at tt, ss and ff, twin B's lags by 1.2, 1.1 and 1.0 ps at most, and
 freq_error_ppm by about 1 ppm. At ss the vx comparison moved by more than
 half a point, against 0.33 for KLU alone.
 
@@ -151,3 +152,34 @@ twin A in the bench. Without twin A (the bench now runs twin B alone) KLU
 acts on less, and the saving is about 5.6. The CPU minutes that the bench
 runs printed (ss 33.88, ff 41.87, against 38.42 and 49.25) fell by more
 than that, because the machine was less loaded than during CI.
+
+## After the ring was redesigned
+
+The drift-compensated ring came in after the runs above. On it, the
+settling deck with an 80 ps largest step stopped at ff with a time step too
+small at 178 ns, and at tt its output held two time points that printed
+alike, which the edge finder refuses (scratch loop bench runs at tt, ss and
+ff). The settling deck went back to 40 ps. KLU in the whole decks and the
+one bias run per netlist were kept. With those, the new ring and one twin
+in place of two (doc/notes/loop-one-twin.md), the CI run of commit 5d6fb89
+took 29.82, 25.97 and 34.71 CPU minutes at tt, ss and ff: settling runs
+5.55, 5.55 and 6.20, align, base and twin 21.00, 17.21 and 24.74.
+
+## The bench as it now stands
+
+With twin A gone and the new ring leaf (netlist md5 sum
+1f168aebe19fb099e7273269e4db5dce), the bench with these changes ran at tt
+(`signoff sim signoff/sinter_tile.toml loop --corner tt --out
+/tmp/cpu_runs/main_tt`, in a copy of the working tree with the two runs one
+after the other): band 4, trim 3, freq_error_ppm 8.12, step_error_pct 4.70
+(phase 4.70, vx 3.46), twin B's counts as commanded, its lag up to
++276.7 ps and back to +258.1 ps. It printed 29.53 CPU minutes in all:
+settling run 5.19 for 742 ns, align run, base run and twin B 20.40, the
+rest 3.94. No run of this kind exists from before the changes, so these
+figures are not compared with anything here.
+
+That run still had the settling deck's 80 ps step. In the CI run of commit
+3e35cb9, which carried it too, the ff settling run stopped again with a
+time step too small (after 3.06 CPU minutes) while tt and ss passed, so the
+step is back at 40 ps, the setting of the CI run of 5d6fb89, which passed
+at every corner.
