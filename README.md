@@ -152,6 +152,12 @@ and 44.4 minutes of wall time on 8 cores, against the project's limit of
 from too short a ring window; its fix (the spur module's windows) was run
 at tt on its own and takes 0.70 CPU minutes.
 
+The CI run of commit d645358 on a clean clone with an empty HOME, which
+holds that fix and the same loop bench, ended SIGNOFF OPEN with every row
+of the table above as printed here (the loop's figures equal to the run of
+5d6fb89 to the last digit), the planted faults 3 of 3, in 37.8 minutes of
+wall time and 174.1 CPU minutes (10344.4 s user and 101.0 s system).
+
 ## Getting started
 
 On a fresh clone, with the tools below installed, one command runs the main
