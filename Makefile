@@ -7,7 +7,7 @@ KIT_CDL := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl
 LEAVES   := $(filter-out cells/kit/%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all venv netlist cosim test ring loop behav plots signoff ci synth clean loop-whole divider-check wire-sweep crossings
+.PHONY: all venv netlist cosim test ring loop behav plots signoff ci synth clean loop-whole divider-check wire-sweep crossings flow datasheet
 
 all: netlist cosim
 
@@ -51,6 +51,16 @@ synth: venv
 	$(YOSYS) -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
 	$(PYTHON) rtl/synth_check.py build/synth/yosys.log $(SYNTH_WARNINGS)
 
+# Control logic through the stock OpenROAD flow at the slow and fast library
+# corners, and a picture of its routing.  The flow's make lvs is left out,
+# because it fails as installed.
+FLOW_WORK := build/flow/run
+FLOW_GDS  := $(FLOW_WORK)/results/asap7/sinter_ctrl/base/6_final.gds
+
+flow: venv
+	$(PYTHON) flow/run.py --work $(FLOW_WORK)
+	klayout -zz -rd gds=$(FLOW_GDS) -rd out=doc/plots/routed_logic.png -r flow/picture.py
+
 test: venv netlist
 	$(PYTHON) -m pytest -q tests
 
@@ -76,6 +86,15 @@ wire-sweep: venv netlist
 # Each block's shortest bench at the crossings of process with temperature, supply and passives (not run in CI)
 crossings: venv netlist cosim
 	$(PYTHON) benches/sweeps.py crossings -j $(or $(JOBS),4)
+
+# Datasheet tables and plots from a sign-off run: RUN is the clone that ran
+# it and RUN_NAME names the run in the tables (not run in CI)
+SPEC ?= $(RUN)/build/signoff/sinter_tile/spec
+datasheet: venv
+	$(PYTHON) doc/datasheet_rows.py $(SPEC)/values.csv --run "$(RUN_NAME)"
+	cp $(SPEC)/ring/tt/tuning_tt.png $(SPEC)/model/tt/phase_noise_tt.png doc/plots/
+	$(PYTHON) doc/plots/plot_settling.py $(SPEC)/model/tt --run "$(RUN_NAME)"
+	$(PYTHON) doc/plots/plot_lock_transient.py $(SPEC)/loop/tt --run "$(RUN_NAME)"
 
 # Behavioural loop with the modulator RTL
 behav: venv cosim

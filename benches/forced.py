@@ -5,8 +5,10 @@ import os
 import re
 import string
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -156,6 +158,25 @@ meas tran end_level find v(${level}) at=${stop}
 """
 LEAF_CASES = (("lo", 0b00, 1), ("mid", 0b01, 1), ("hi", 0b10, 1), ("test", 0b11, 1), ("off", 0b01, 0))
 LEAF_STOP = 200e-9
+
+# Mismatch seeds. This is a short fixed-seed run, not a yield estimate.
+# sink_error_mv is vx against V_mid while the buffer sinks I_CPM, not the
+# move of vx from idle to sinking, so the buffer's own offset counts in
+# full against it. Every transistor of the detector, pump and filter leaves
+# takes its own threshold draw. The bias leaf stays without draws, so that
+# every seed starts from the one settled bias state; its draws would move
+# V_lo, V_mid and V_hi, against which vx is measured in the same run.
+# Each seed runs the sink segment alone. The offset moves vx alike at every
+# level, and forced_level keeps more than five offset sigmas of margin at
+# every corner, while forced_sink keeps about two, so the CPU goes to the
+# seeds of the sink run, two of them at about 0.3 CPU minutes each. Two
+# seeds show a sink error whose margin is under one offset sigma with a
+# chance of 1 - 0.84^2 = 29% on each side. No seed count that CI can afford
+# shows three sigmas, so the seeds' spread is printed to be read against
+# the margin.
+SEEDS = (1, 2)
+SEED_CELLS = ("pfd", "pump", "lpf")
+SEED_SEGMENTS = ("sink",)
 
 
 class BenchError(RuntimeError):
@@ -373,6 +394,78 @@ def leaf_check(env, texts):
     print(f"CPU minutes: {sum(runs) / 60:.2f}", flush=True)
 
 
+# Mismatch seeds
+
+def seed_netlist(texts, seed, path, cells=SEED_CELLS):
+    """The four leaves in one file, those in cells with the seed's draws."""
+    unknown = [cell for cell in cells if cell not in texts]
+    if unknown:
+        raise BenchError(f"no leaf {', '.join(unknown)} to draw")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(mismatch.apply(texts[cell], seed) if cell in cells else texts[cell]
+                               for cell in CELLS) + "\n")
+    return path
+
+
+def segment_errors(data, segments, window=(RUN - WINDOW, RUN)):
+    """vx less its level over the window of each segment run, in mV, refused unless settled."""
+    errors = {}
+    for segment in segments:
+        if segment not in data:
+            raise signals.MeasureError(f"no run of segment {segment}")
+        values = data[segment]
+        nodes = ("v(vx)", LEVEL_NODES[segment])
+        absent = [node for node in ("time",) + nodes if node not in values]
+        if absent:
+            raise signals.MeasureError(f"{segment}: no vector {', '.join(absent)}")
+        vx, level = (forced.window_mean(values["time"], values[node], *window, SETTLED) for node in nodes)
+        errors[segment] = (vx - level) * 1e3
+    return errors
+
+
+def seed_figures(errors):
+    """sink_error_mv of one seed from its errors in mV."""
+    if "sink" not in errors:
+        raise signals.MeasureError(f"a seed needs the sink run, not {sorted(errors)}")
+    if not np.isfinite(errors["sink"]):
+        raise signals.MeasureError(f"a seed's sink error is not finite: {errors['sink']}")
+    return {"sink_error_mv": abs(errors["sink"])}
+
+
+def level_estimate(level_errors, nominal_sink, seed_sinks):
+    """Largest level error with a seed's offset added, in mV, taking a seed's offset as its move of the sink error."""
+    if not level_errors or not seed_sinks:
+        raise signals.MeasureError("the estimate needs level errors and seeds")
+    offsets = [sink - nominal_sink for sink in seed_sinks]
+    return max(abs(error + offset) for error in level_errors for offset in offsets)
+
+
+def measure_seeds(env, texts, bias_start, seeds, nodes, runs):
+    """Each seed's segments from the settled bias state, two runs at a time; a failed run stops the bench."""
+    folder = Path(env["SIGNOFF_DIR"])
+    settings = {name: (code, cal) for name, code, cal in SEGMENTS}
+    jobs = []
+    for seed in seeds:
+        seed_env = dict(env, SIGNOFF_NETLIST=str(seed_netlist(texts, seed, folder / f"seed{seed}" / "cells.spice")),
+                        SIGNOFF_DIR=str(folder / f"seed{seed}"))
+        for segment in SEED_SEGMENTS:
+            code, cal = settings[segment]
+            name = f"s{seed}_{segment}"
+            jobs.append((seed, segment, seed_env, name, forced_deck(seed_env, texts, bias_start, name, code, cal, nodes)))
+    pool = ThreadPoolExecutor(max_workers=2)
+    try:
+        futures = [(seed, segment, pool.submit(simulate, seed_env, name, deck, RUN, nodes, runs))
+                   for seed, segment, seed_env, name, deck in jobs]
+        wait([future for _, _, future in futures], return_when=FIRST_EXCEPTION)
+        data = {}
+        for seed, segment, future in futures:
+            data.setdefault(seed, {})[segment] = future.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return {seed: segment_errors(data[seed], SEED_SEGMENTS) for seed in seeds}
+
+
 def main():
     env = environment()
     if sys.argv[1:] == ["--leaf"]:
@@ -408,12 +501,35 @@ def main():
     nominal = I_CPM * R1 * env["rscale"] * 1e3
     print(f"step of vc with cal: {result['step_mv']:.2f} mV, nominal {nominal:.2f} mV "
           f"(40 uA x 3 kOhm x rscale {env['rscale']:g})", flush=True)
+    print(f"vx moves by {(means['sink']['vx'] - means['mid']['vx']) * 1e3:+.3f} mV from idle to sinking at V_mid",
+          flush=True)
+
+    # Run the mismatch seeds
+    print(f"mismatch: seeds {', '.join(map(str, SEEDS))}, draws in {', '.join(SEED_CELLS)}, segment "
+          f"{', '.join(SEED_SEGMENTS)}; a short fixed-seed run, not a yield estimate", flush=True)
+    errors = measure_seeds(env, texts, bias_start, SEEDS, nodes, runs)
+    seeds = {seed: seed_figures(values) for seed, values in errors.items()}
+    for seed, values in errors.items():
+        print(f"  seed {seed}: " + ", ".join(f"{segment} error {value:+.3f} mV" for segment, value in values.items()),
+              flush=True)
+    moves = [values["sink"] - result["errors_mv"]["sink"] for values in errors.values()]
+    spread = f", standard deviation {np.std(moves, ddof=1):.3f} mV" if len(moves) > 1 else ""
+    print(f"sink error moved by the seeds: {min(moves):+.3f} to {max(moves):+.3f} mV{spread}", flush=True)
+    estimate = level_estimate([result["errors_mv"][name] for name in forced.LEVELS], result["errors_mv"]["sink"],
+                              [values["sink"] for values in errors.values()])
+    print(f"level_error_mv takes no seeds; each level with each seed's move of the sink error added reaches "
+          f"{estimate:.3f} mV at most (an estimate)", flush=True)
+    worst = mismatch.worst_of_seeds({"sink_error_mv": result["sink_error_mv"]}, seeds, {"sink_error_mv": "max"})
+    value, seed = worst["sink_error_mv"]
 
     total = sum(cpu for _, cpu in runs)
     print("CPU minutes: " + ", ".join(f"{name} {cpu / 60:.2f}" for name, cpu in runs)
           + f"; total {total / 60:.2f}", flush=True)
+    print(f"level_error_mv: no mismatch {result['level_error_mv']:.3f} at {result['worst_level']}, no seeds")
+    print(f"sink_error_mv: no mismatch {result['sink_error_mv']:.3f}, worst {value:.3f} from "
+          f"{'the no-mismatch run' if seed is None else f'seed {seed}'}")
     print(f"level_error_mv = {result['level_error_mv']:.3f}")
-    print(f"sink_error_mv = {result['sink_error_mv']:.3f}")
+    print(f"sink_error_mv = {value:.3f}")
     print(f"step_mv = {result['step_mv']:.2f}")
 
 

@@ -31,9 +31,9 @@ GAIN_TARGET = 0.14
 NOMINAL_STEP = 0.12
 
 # Largest drift of the ring at fixed codes and vctrl over -40 to 125 C and
-# 0.665 to 0.735 V, from the drift bench at the ss process (drift_pct 6.27,
-# schematic)
-HEATED_DRIFT = 0.0627
+# 0.665 to 0.735 V, from the drift bench at the ss process (drift_pct 6.144,
+# schematic, drift bench run of 2026-12-21 on the final ring)
+HEATED_DRIFT = 0.0614
 
 # Passive scale of each corner, and the levels as ratios of the supply
 PASSIVES = {"tt": 1.0, "ss": 1.2, "ff": 0.8}
@@ -502,9 +502,7 @@ def main():
     hot = table_params(tables["ss"])
     cold = table_params(tables["ss"], scale=1 / (1 + HEATED_DRIFT))
     cold["divider_fmax"] = hot["divider_fmax"]
-    bench.case("heated_after_calibration", bench.heating, cold, heating_target(cold), HEATED_DRIFT, 20, 20e-6,
-               listed_miss="the upper bands drift up to 6.3% at ss, more than the room that calibration "
-                           "leaves (drift bench room_pct -1.19% at ss, design review R3-4)")
+    bench.case("heated_after_calibration", bench.heating, cold, heating_target(cold), HEATED_DRIFT, 20, 20e-6)
 
     # Reset test
     unknown = bench.reset_test()

@@ -886,7 +886,12 @@ ISF_MARGIN = 0.1
 ISF_OPTIONS = "method=gear chgtol=1e-16 rshunt=1e10"
 
 # Noise at held points of the cycle. The noise decks keep the default
-# solver, because KLU breaks .noise. An operating point can't run the bias
+# solver, because KLU breaks .noise. With the default solver the operating
+# point of some held points went to NaN at ff (gmin and source stepping
+# failed, "trouble with node ref"), for about half of the vctrl values
+# tried 0.1 mV apart, and with KLU it solved every one, so each held point
+# first solves its operating point by KLU, and the noise deck starts from
+# that solution's node voltages (doc/notes/sparse-solver-operating-points.md). An operating point can't run the bias
 # leaf's switched capacitor, so a resistor from its node a to ground
 # stands in for it, sized so that icp matches the leaf's orbit. Every
 # .noise solves its own operating point, and started from another held
@@ -1214,7 +1219,7 @@ def ring_noise(env, text, band, vc, ring, state, index, switched, bias_nodes, co
                   f"noise v(sense_{supply}) vcontrol {CONTROL_SWEEP} 1",
                   f"setplot noise{2 * len(representatives) + 1}", "write control.raw"]
     name = f"ring_noise{index}"
-    deck = header(env, f"* ring noise at held point {index}, band {band}", NOISE_OPTIONS) + f"""
+    body = f"""
 * reference held low; the switched capacitor is stood in by a resistor
 vreference ref_source 0 0
 {reference_pad("ref")}
@@ -1233,8 +1238,20 @@ vcontrol vctrl 0 dc {vc:.6f} ac 1
 * stage nodes and supply held at one point of the cycle, their currents sensed
 {chr(10).join(holds)}
 {chr(10).join(senses)}
+"""
+    # The operating point by KLU, from the transient's guesses
+    title = f"* ring noise at held point {index}, band {band}"
+    deck = header(env, title + ", operating point", NOISE_OPTIONS + " klu") + body + \
+        f"\n{nodeset_lines(guesses)}\n.control\nop\nprint all\n.endc\n.end\n"
+    log, _ = run_deck(env, f"{name}_op", deck, runs, ", operating point (KLU)")
+    driven = {line.split()[1] for line in body.splitlines()
+              if line[:1] in "vV" and len(line.split()) > 2 and line.split()[2] == "0"}
+    solved = printed_nodes(log, driven | {"vdd"})
+    if not solved:
+        raise BenchError(f"{name}_op printed no node voltages")
 
-{nodeset_lines(guesses)}
+    deck = header(env, title, NOISE_OPTIONS) + body + f"""
+{nodeset_lines(solved)}
 .control
 {chr(10).join(steps)}
 .endc

@@ -30,8 +30,9 @@ FREQUENCY_TOLERANCE = 0.02
 BUDGET_MINUTES = 1.0
 
 # The whole deck takes the loop bench's transistor-run tolerances with
-# chgtol at 1e-15, which cut its Newton iterations by a quarter at tt.
-OPTIONS = "method=gear rshunt=1e10 chgtol=1e-15 vntol=1e-5 abstol=1e-10"
+# chgtol at 1e-15, which cut its Newton iterations by a quarter at tt, and
+# its KLU solver (doc/notes/sparse-solver-operating-points.md).
+OPTIONS = "method=gear rshunt=1e10 chgtol=1e-15 vntol=1e-5 abstol=1e-10 klu"
 
 # Logic estimate. The flop's clock energy is the internal energy on CLK of
 # DFFHQNx1_ASAP7_75t_L (ASAP7 7.5-track LVT library, TT corner, about
@@ -46,7 +47,7 @@ ACTIVITY = 0.2
 LEAKAGE = 2.3e-9
 SYNTH_LOG = ROOT / "build" / "synth" / "yosys.log"
 TOP = "sinter_ctrl"
-DOMAINS = {"ref_clk": "reference", "div_clk": "divider"}
+DOMAINS = {"ref_clk": "reference", "div_clk": "divider", "ratio_clk": "ratio register"}
 DOMAIN_SCRIPT = ("read_slang {sources} --top {top}; hierarchy -top {top}; proc; flatten; opt_clean; "
                  "simplemap t:*dff*; "
                  + " ".join(f"log DOMAIN {clock}; select -count w:{clock} %co1:+[C] t:$_*DFF* %i;" for clock in DOMAINS))
@@ -244,7 +245,8 @@ def main():
 
     # Logic estimate
     print("logic, estimated from the synthesised netlist, not simulated", flush=True)
-    logic, yosys_cpu = logic_estimate({"ref_clk": REFERENCE_HZ, "div_clk": frequency / RATIO})
+    logic, yosys_cpu = logic_estimate({"ref_clk": REFERENCE_HZ, "div_clk": frequency / RATIO,
+                                        "ratio_clk": frequency / RATIO})
     for domain, value in logic.items():
         print(f"  {domain} domain: {value * 1e3:.4f} mW", flush=True)
     print(f"  {CLOCK_ENERGY * 1e15:.1f} fJ a flop a clock cycle, {TOGGLE_ENERGY * 1e15:.1f} fJ a toggle, "

@@ -6,6 +6,7 @@ import re
 import shutil
 import sys
 import time as clock
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -60,8 +61,35 @@ BIAS_OUTPUT_LEVEL = 0.35
 BIAS_OPTIONS = "method=gear chgtol=1e-16 abstol=1e-10 rshunt=1e10"
 REFERENCE_SOURCE = "vreference ref_source 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)"
 
+# Mismatch seeds. This is a short fixed-seed run, not a yield estimate.
+# Every transistor of the four leaves in the deck takes its own threshold
+# draw, and each seed runs band 0 at 0.2 V, band 7 at 0.5 V and the pair
+# of bands whose overlap is least without mismatch. Without draws these
+# windows read within 0.4% of the full sweep at ss. A seed costs about 0.35
+# CPU minutes with its bias orbit, so four seeds fit the CPU that CI has
+# for them. Four seeds put a draw beyond one sigma on a given side with a
+# chance of 1 - 0.84^4 = 50%, so they catch a row left with less than
+# about one sigma of margin. No seed count that CI can afford shows three
+# sigmas, so the bench prints the seeds' spread to be read against each
+# row's margin. The windows take the no-mismatch guide scaled by
+# SEED_GUIDE_SHARE, so that a seed down to 0.59 of the nominal frequency
+# still gets two periods in a window, and a seed slower than that runs once
+# more with windows for SEED_RETRY_SHARE. The seeds run at the specification's
+# wire load only, because the doubled-load run reports how the no-mismatch
+# ring moves with its wire load.
+SEEDS = (1, 2, 3, 4)
+SEED_CWIRE = 1.5e-16
+SEED_GUIDE_SHARE = 0.8
+SEED_RETRY_SHARE = 0.3
+SEED_WORKERS = 2
+WORSE = {"f_low_ghz": "max", "f_high_ghz": "min", "overlap_pct": "min"}
+
 
 class BenchError(RuntimeError):
+    pass
+
+
+class FewEdges(BenchError):
     pass
 
 
@@ -372,7 +400,7 @@ def window_frequencies(time, outp, outn, vdd, spans, labels, points=0):
     for label, (low, high) in zip(labels, spans):
         inside = [train[(train > low) & (train < high)] for train in rising]
         if min(len(train) for train in inside) < 2:
-            raise BenchError(f"{label}: {len(inside[0])} and {len(inside[1])} edges on outp and outn in the window")
+            raise FewEdges(f"{label}: {len(inside[0])} and {len(inside[1])} edges on outp and outn in the window")
         each = [(len(train) - 1) / (train[-1] - train[0]) for train in inside]
         if abs(each[1] / each[0] - 1) > 0.01:
             raise BenchError(f"{label}: outn does not follow outp")
@@ -393,9 +421,11 @@ def level_frequencies(time, outp, outn, vdd, hold, band, levels=LEVELS, startup=
     return window_frequencies(time, outp, outn, vdd, list(windows(hold, levels, startup)), labels)
 
 
-def sweep(setup, windows_list, bias_start, name, guide=None):
-    """Frequency of every (band, level) window, as {band: {level: f}}, and the ladder at the end."""
-    holds = window_holds(windows_list, setup.vdd, guide)
+def sweep(setup, windows_list, bias_start, name, guide=None, floor_guide=None):
+    """Frequency of every (band, level) window, as {band: {level: f}}, and the ladder at the end.
+
+    floor_guide, where given, sets the window lengths in place of guide."""
+    holds = window_holds(windows_list, setup.vdd, guide if floor_guide is None else floor_guide)
     nodes = ["v(outp)", "v(outn)", "v(vlo)", "v(vmid)", "v(vhi)"]
     deck, stop = sweep_deck(setup, windows_list, holds, bias_start, name, guide)
     try:
@@ -522,6 +552,108 @@ def plot(curves, vdd, env, folder):
     return path
 
 
+# Mismatch seeds
+
+def seed_netlist(netlist, seed, path):
+    """One file with every leaf that the netlist includes, each transistor carrying its draw for the seed."""
+    top = Path(netlist)
+    for line in top.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("*") and not mismatch.INCLUDE.match(line):
+            raise BenchError(f"{top} holds more than includes: {line.strip()}")
+    texts = []
+    for file in mismatch.subckt_netlist_files(netlist):
+        lines = [line for line in file.read_text().splitlines() if not mismatch.INCLUDE.match(line)]
+        texts.append(mismatch.apply("\n".join(lines), seed))
+    path = Path(path)
+    path.write_text("\n".join(texts) + "\n")
+    return path
+
+
+def least_pair(overlaps):
+    """Lower band of the adjacent pair with the least overlap."""
+    if not overlaps:
+        raise BenchError("no band overlap to choose a pair from")
+    return min(overlaps, key=lambda item: item[1])[0]
+
+
+def seed_windows(pair, bands=BANDS):
+    """Band 0 at 0.2 V, then the pair's upper band at 0.2 V, its lower band at 0.5 V and the top band at 0.5 V."""
+    low, high = min(bands), max(bands)
+    if not low <= pair < high:
+        raise BenchError(f"no band pair starts at band {pair}")
+    return list(dict.fromkeys([(low, V_LOW), (pair + 1, V_LOW), (pair, V_HIGH), (high, V_HIGH)]))
+
+
+def seed_guide(guide, share=SEED_GUIDE_SHARE):
+    band, frequency = guide
+    return band, {volt: value * share for volt, value in frequency.items()}
+
+
+def seed_figures(found, pair, bands=BANDS):
+    """The three band figures of one seed from its windows, as {band: {level: f}}."""
+    low, high = min(bands), max(bands)
+    try:
+        values = (found[low][V_LOW], found[high][V_HIGH], found[pair][V_HIGH], found[pair + 1][V_LOW])
+    except KeyError as error:
+        raise BenchError(f"no window for band and level {error}") from None
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"a window gives no frequency: {values}")
+    f_low, f_high, top, bottom = values
+    return {"f_low_ghz": f_low / 1e9, "f_high_ghz": f_high / 1e9, "overlap_pct": (top / bottom - 1) * 100}
+
+
+def measure_seed(env, seed, pair, guide):
+    """The band figures of one seed, its bias currents and its runs; an error names the seed."""
+    setup = Setup(env, Path(env["SIGNOFF_DIR"]) / f"seed{seed}")
+    try:
+        setup.netlist = str(seed_netlist(env["SIGNOFF_NETLIST"], seed, setup.folder / f"cells_s{seed}.spice"))
+        bias_start, currents = settle_bias(setup)
+        windows_list = seed_windows(pair)
+        try:
+            found, _ = sweep(setup, windows_list, bias_start, "windows", seed_guide(guide))
+        except FewEdges as error:
+            print(f"  seed{seed}: {error}, so its windows run again for {SEED_RETRY_SHARE:g} of the nominal guide",
+                  flush=True)
+            found, _ = sweep(setup, windows_list, bias_start, "windows_long", seed_guide(guide),
+                             seed_guide(guide, SEED_RETRY_SHARE))
+        return seed_figures(found, pair), currents, setup.runs
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"seed {seed}: {error}", error.cpu) from None
+    except (BenchError, signals.MeasureError, mismatch.MismatchError) as error:
+        raise BenchError(f"seed {seed}: {error}") from None
+
+
+def measure_seeds(env, seeds, pair, guide, workers=SEED_WORKERS):
+    """Every seed, two at a time; the first that fails stops the bench."""
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = {seed: pool.submit(measure_seed, env, seed, pair, guide) for seed in seeds}
+        wait(futures.values(), return_when=FIRST_EXCEPTION)
+        return {seed: future.result() for seed, future in futures.items()}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def spread_text(nominal, seeds, figure):
+    """Range and standard deviation of a figure's move from its no-mismatch value, over the seeds."""
+    moves = np.array([values[figure] - nominal[figure] for values in seeds.values()])
+    if figure.endswith("_ghz"):
+        moves = moves / nominal[figure] * 100
+        unit = "%"
+    else:
+        unit = " points"
+    deviation = f", standard deviation {np.std(moves, ddof=1):.2f}{unit}" if len(moves) > 1 else ""
+    return f"{figure}: seeds move it by {moves.min():+.2f} to {moves.max():+.2f}{unit}{deviation}"
+
+
+def wire_load():
+    value = os.environ.get("SIGNOFF_CWIRE")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise BenchError(f"SIGNOFF_CWIRE is not a number: {value!r}") from None
+
+
 def main():
     env = environment()
     start = clock.process_time()
@@ -534,7 +666,7 @@ def main():
           "bias leaf, output buffer and divider cell", flush=True)
 
     # Simulate every band
-    curves, ladder, currents, _ = measure_setup(setup)
+    curves, ladder, currents, guide = measure_setup(setup)
     print(f"ladder: V_lo {ladder['lo']:.4f} V, V_mid {ladder['mid']:.4f} V, V_hi {ladder['hi']:.4f} V")
 
     # Report band by band
@@ -555,18 +687,45 @@ def main():
     table_path = folder / f"band_table_{env['SIGNOFF_CORNER']}.txt"
     table_path.write_text(band_table_text(rows, env["SIGNOFF_CORNER"], vdd, run))
     print(f"band table: {table_path}")
+    nominal = {"f_low_ghz": table[0][0] / 1e9, "f_high_ghz": table[-1][1] / 1e9,
+               "overlap_pct": min(value for _, value in overlaps)}
+    worst = {figure: (value, None) for figure, value in nominal.items()}
+    runs = list(setup.runs)
+
+    # Run the mismatch seeds
+    cwire = wire_load()
+    if np.isclose(cwire, SEED_CWIRE, rtol=1e-6, atol=0):
+        pair = least_pair(overlaps)
+        print(f"mismatch: seeds {', '.join(map(str, SEEDS))}, band 0 at {V_LOW} V, band {max(BANDS)} at {V_HIGH} V "
+              f"and bands {pair} and {pair + 1}; a short fixed-seed run, not a yield estimate", flush=True)
+        measured = measure_seeds(env, SEEDS, pair, guide)
+        seeds = {seed: figures for seed, (figures, _, _) in measured.items()}
+        for seed, (figures, currents, seed_runs) in measured.items():
+            runs += [(f"seed{seed}/{name}", cpu) for name, cpu in seed_runs]
+            print(f"seed {seed}: f_low_ghz {figures['f_low_ghz']:.4f}, f_high_ghz {figures['f_high_ghz']:.4f}, "
+                  f"overlap_pct {figures['overlap_pct']:.2f} (bands {pair} and {pair + 1}); "
+                  f"bias iring {currents['iring'] * 1e6:.3f} uA, ilim {currents['ilim'] * 1e6:.3f} uA")
+        worst = mismatch.worst_of_seeds(nominal, seeds, WORSE)
+        for figure in WORSE:
+            print(spread_text(nominal, seeds, figure))
+    else:
+        print(f"mismatch: no seeds at a wire load of {cwire * 1e15:g} fF, so the figures below are the "
+              "no-mismatch ring's")
 
     # CPU time of every run
-    for name, cpu in setup.runs:
+    for name, cpu in runs:
         print(f"cpu {name}: {cpu / 60:.3f} minutes")
-    simulated = sum(cpu for _, cpu in setup.runs)
+    simulated = sum(cpu for _, cpu in runs)
     print(f"CPU time: {simulated / 60:.2f} minutes in ngspice, "
           f"{(simulated + clock.process_time() - start) / 60:.2f} in all")
 
     # Figures that signoff judges
-    print(f"f_low_ghz = {table[0][0] / 1e9:.4f}")
-    print(f"f_high_ghz = {table[-1][1] / 1e9:.4f}")
-    print(f"overlap_pct = {min(value for _, value in overlaps):.2f}")
+    for figure, (value, seed) in worst.items():
+        print(f"{figure}: no mismatch {nominal[figure]:.4f}, worst {value:.4f} from "
+              f"{'the no-mismatch run' if seed is None else f'seed {seed}'}")
+    print(f"f_low_ghz = {worst['f_low_ghz'][0]:.4f}")
+    print(f"f_high_ghz = {worst['f_high_ghz'][0]:.4f}")
+    print(f"overlap_pct = {worst['overlap_pct'][0]:.2f}")
 
 
 if __name__ == "__main__":

@@ -59,7 +59,12 @@ RING_OPTIONS = bench.RING_OPTIONS
 
 # Gain calibration's rule (rtl/loop_sequencer.sv): code j lies between the
 # boundaries 0.14 x 1.116^(3.5 - j) and 0.14 x 1.116^(2.5 - j) of
-# I_CPM R1 K_VCO/f counted at trim 3.
+# I_CPM R1 K_VCO/f counted at trim 3. A gain up to half a step past an end
+# code takes that code. Beyond it the logic sets cal_failed and leaves the
+# loop open, and the bench then measures at the nearer end code and says so.
+# The bench applies the rule to the nominal I_CPM and to K_VCO/f at the
+# locked level, while the logic counts the real pump's step up from V_mid,
+# so near an end the two can disagree. The model bench runs the logic.
 GAIN_TARGET = 0.14
 TRIM_STEP = 1.116
 I_CPM = 40e-6
@@ -459,13 +464,27 @@ def kvco(level_low, frequency_low, level_high, frequency_high):
     return (frequency_high - frequency_low) / (level_high - level_low)
 
 
+def trim_place(kvco_per_volt, r1):
+    """Where I_CPM R1 K_VCO/f at trim 3 falls on the calibration's codes: code j covers j to j + 1."""
+    gain = I_CPM * r1 * kvco_per_volt
+    if not (math.isfinite(gain) and gain > 0):
+        raise BenchError(f"the gain I_CPM R1 K_VCO/f must be positive and finite, not {gain}")
+    return 3.5 - math.log(gain / GAIN_TARGET) / math.log(TRIM_STEP)
+
+
 def gain_trim(kvco_per_volt, r1):
     """The trim code that the gain calibration picks for I_CPM R1 K_VCO/f at trim 3, or None outside its reach."""
-    gain = I_CPM * r1 * kvco_per_volt
-    if not gain > 0:
-        raise BenchError(f"the gain I_CPM R1 K_VCO/f must be positive, not {gain}")
-    place = 3.5 - math.log(gain / GAIN_TARGET) / math.log(TRIM_STEP)
+    place = trim_place(kvco_per_volt, r1)
     return int(math.floor(place)) if 0 <= place < 8 else None
+
+
+def clamped_trim(kvco_per_volt, r1):
+    """The calibration's code, its place, and whether the place lies beyond the range, where the nearer end code is
+    given."""
+    place = trim_place(kvco_per_volt, r1)
+    if 0 <= place < 8:
+        return int(math.floor(place)), place, False
+    return (0 if place < 0 else 7), place, True
 
 
 def ring_pair(env, text, extra, bias_start, band, levels, target, runs, name, nodesets=""):
@@ -500,25 +519,30 @@ def ring_band(env, text, extra, bias_start, ladder, target, runs):
     """The band the search picks, the frequencies met on the way, a first K_VCO/f, and the first probe's
     starting point for later ring runs.
 
-    The first probe of the search (band 4) also holds V_mid + SLOPE_STEP,
-    for a first K_VCO/f that places the levels around the target's level."""
+    The probes also hold V_mid + SLOPE_STEP until one runs at V_mid, for a
+    first K_VCO/f that places the levels around the target's level. At ss
+    band 4, the first probe, ran below the search's floor at V_mid, so the
+    slope is taken from the first band that reaches it."""
     first = {}
 
     def measure(band):
-        levels = [ladder["mid"]] + ([ladder["mid"] + SLOPE_STEP] if not first else [])
+        levels = [ladder["mid"]] + ([ladder["mid"] + SLOPE_STEP] if "slope" not in first else [])
         values = probe(env, text, extra, bias_start, band, levels, target, runs, first.get("nodesets", ""))
-        if not first:
+        if "nodesets" not in first:
             first["nodesets"] = solution(env, f"band{band}")
-            if values[0] is None or values[1] is None or values[1] <= values[0]:
-                raise BenchError(f"band {band} does not run above {target / RESOLVE / 1e9:.2f} GHz and speed up "
-                                 f"from V_mid to {SLOPE_STEP * 1e3:.0f} mV above it: {values}")
+        if "slope" not in first and values[0] is not None:
+            if values[1] is None or values[1] <= values[0]:
+                raise BenchError(f"band {band} does not speed up from V_mid to {SLOPE_STEP * 1e3:.0f} mV above "
+                                 f"it: {values}")
             first["slope"] = math.log(values[1] / values[0]) / SLOPE_STEP
         return values[0]
 
     band, found = band_search(measure, target, target / RESOLVE)
+    if "slope" not in first:
+        raise BenchError(f"no band runs above {target / RESOLVE / 1e9:.2f} GHz at V_mid: {found}")
     print("  at V_mid " + ", ".join(f"band {code} " + ("below range" if value is None else f"{value / 1e9:.3f} GHz")
                                     for code, value in sorted(found.items()))
-          + f"; K_VCO/f of the first probe {first['slope']:.3f} per volt", flush=True)
+          + f"; K_VCO/f of the first probe to run at V_mid {first['slope']:.3f} per volt", flush=True)
     estimate = ladder["mid"] + math.log(target / found[band]) / first["slope"]
     return {"band": band, "found": found, "slope": first["slope"], "estimate": estimate,
             "nodesets": first["nodesets"]}
@@ -722,13 +746,21 @@ def main():
     gain = ring_gain(env, text, extra, bias_start, ladder, target, runs)
     filter_ = fit.filter_values(text, env["SIGNOFF_RSCALE"], env["SIGNOFF_CSCALE"])
     per_volt = gain["kvco"] / target
-    trim = gain_trim(per_volt, filter_["r1"])
-    if trim is None:
-        raise BenchError(f"K_VCO/f {per_volt:.3f} per volt lies beyond the gain calibration's reach")
+    trim, place, clamped = clamped_trim(per_volt, filter_["r1"])
     print(f"  band {gain['band']}, locked level {gain['level']:.4f} V, K_VCO {gain['kvco'] / 1e6:.1f} MHz/V "
-          f"({per_volt:.3f} per volt); trim {trim}, the code the gain calibration picks for this K_VCO/f with "
-          f"I_CPM at its nominal {I_CPM * 1e6:.0f} uA and R1 {filter_['r1'] / 1e3:.2f} kOhm (the pump current "
-          f"itself is not measured here)", flush=True)
+          f"({per_volt:.3f} per volt); I_CPM R1 K_VCO/f {I_CPM * filter_['r1'] * per_volt:.4f} with I_CPM at its "
+          f"nominal {I_CPM * 1e6:.0f} uA and R1 {filter_['r1'] / 1e3:.2f} kOhm (the pump current itself is not "
+          f"measured here) falls at {place:.2f} on the trim codes", flush=True)
+
+    # Take the end code where the calibration would fail, and say so
+    if clamped:
+        print(f"  beyond the trim's reach: {place:.2f} lies more than half a step past code {trim}, the end of the "
+              f"trim's range. A calibration that counted this gain would set cal_failed, keep its last good trim "
+              f"and leave the loop open at V_mid. The spur below is measured at trim {trim}, as if the trim were "
+              f"clamped at the end of its range. The logic counts the real pump's step up from V_mid, which this "
+              f"bench does not, and the model bench runs it.", flush=True)
+    else:
+        print(f"  trim {trim}, the code the gain calibration picks", flush=True)
 
     # Divider lag for zero net charge a cycle
     print("detector, both pumps (auxiliary enabled), filter and bias leaf; search for zero net charge a cycle from "
@@ -795,6 +827,9 @@ def main():
           f"{(spice_cpu + script_cpu) / 60:.2f} in all (budget {BUDGET_MINUTES})", flush=True)
     print("Figures from the schematic: ripple of vctrl over the last reference cycle with the PFD, pumps, filter "
           "and bias leaf on transistors, and the ring's K_VCO measured on transistors at this corner", flush=True)
+    if clamped:
+        print(f"The calibration's rule finds no code here (trim_clamped = 1), and the spur is that of trim {trim} at "
+              f"the end of the trim's range", flush=True)
     print(f"ref_spur_dbc = {worst:.2f}")
     print(f"ref_spur_harmonic = {harmonic}")
     print(f"ripple_h1_uv = {amplitudes[0] * 1e6:.3f}")
@@ -802,6 +837,8 @@ def main():
     print(f"kvco_mhz_per_v = {gain['kvco'] / 1e6:.1f}")
     print(f"band = {gain['band']}")
     print(f"trim = {trim}")
+    print(f"trim_place = {place:.3f}")
+    print(f"trim_clamped = {int(clamped)}")
     print(f"vc_level_v = {gain['level']:.4f}")
     print(f"phase_offset_ps = {skew * 1e12:.2f}")
     print(f"drift_uv_per_cycle = {drift * 1e6:.3f}")

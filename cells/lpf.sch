@@ -180,90 +180,90 @@ C {lab_pin.sym} 20 1430 0 1 {name=l101 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 1400 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {mirrors off when idle} 30 1434 0 0 0.2 0.2 {}
 T {Input stage} 0 1710 0 0 0.4 0.4 {}
-C {kit/nmos_lvt.sym} 0 1800 0 0 {name=Ntail_n model=nmos_lvt nfin=1 l=5120n extra="m=800"}
+C {kit/nmos_lvt.sym} 0 1800 0 0 {name=Ntail_n model=nmos_lvt nfin=1 l=5120n extra="m=2400"}
 C {lab_pin.sym} 20 1770 0 1 {name=l103 sig_type=std_logic lab=tailn}
 C {lab_pin.sym} -20 1800 0 0 {name=l104 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 20 1830 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {8 uA} 30 1834 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 300 1800 0 0 {name=Nin_n1 model=nmos_lvt nfin=1 l=160n extra="m=1024"}
+T {24 uA, three copies of the first stage against offset} 30 1834 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 300 1800 0 0 {name=Nin_n1 model=nmos_lvt nfin=1 l=160n extra="m=3072"}
 C {lab_pin.sym} 320 1770 0 1 {name=l107 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 280 1800 0 0 {name=l108 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 320 1830 0 1 {name=l109 sig_type=std_logic lab=tailn}
 C {lab_pin.sym} 320 1800 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {1024 units: 0.5 mV sigma} 330 1834 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 600 1800 0 0 {name=Nin_n2 model=nmos_lvt nfin=1 l=160n extra="m=1024"}
+T {3072 units: 0.27 mV sigma} 330 1834 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 600 1800 0 0 {name=Nin_n2 model=nmos_lvt nfin=1 l=160n extra="m=3072"}
 C {lab_pin.sym} 620 1770 0 1 {name=l111 sig_type=std_logic lab=pd2}
 C {lab_pin.sym} 580 1800 0 0 {name=l112 sig_type=std_logic lab=level}
 C {lab_pin.sym} 620 1830 0 1 {name=l113 sig_type=std_logic lab=tailn}
 C {lab_pin.sym} 620 1800 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {1024 units: 0.5 mV sigma} 630 1834 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 900 1800 0 0 {name=Ntail_p model=pmos_lvt nfin=1 l=160n extra="m=64"}
+T {3072 units: 0.27 mV sigma} 630 1834 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 900 1800 0 0 {name=Ntail_p model=pmos_lvt nfin=1 l=160n extra="m=192"}
 C {lab_pin.sym} 920 1770 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1800 0 0 {name=l116 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 1830 0 1 {name=l117 sig_type=std_logic lab=tailp}
 C {lab_pin.sym} 920 1800 0 1 {name=l118 sig_type=std_logic lab=vdd}
-T {8 uA} 930 1834 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 1200 1800 0 0 {name=Nin_p1 model=pmos_lvt nfin=1 l=160n extra="m=1024"}
+T {24 uA} 930 1834 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 1200 1800 0 0 {name=Nin_p1 model=pmos_lvt nfin=1 l=160n extra="m=3072"}
 C {lab_pin.sym} 1220 1770 0 1 {name=l119 sig_type=std_logic lab=tailp}
 C {lab_pin.sym} 1180 1800 0 0 {name=l120 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 1220 1830 0 1 {name=l121 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 1220 1800 0 1 {name=l122 sig_type=std_logic lab=vdd}
 T {carries V_lo at ss} 1230 1834 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 1500 1800 0 0 {name=Nin_p2 model=pmos_lvt nfin=1 l=160n extra="m=1024"}
+C {kit/pmos_lvt.sym} 1500 1800 0 0 {name=Nin_p2 model=pmos_lvt nfin=1 l=160n extra="m=3072"}
 C {lab_pin.sym} 1520 1770 0 1 {name=l123 sig_type=std_logic lab=tailp}
 C {lab_pin.sym} 1480 1800 0 0 {name=l124 sig_type=std_logic lab=level}
 C {lab_pin.sym} 1520 1830 0 1 {name=l125 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 1520 1800 0 1 {name=l126 sig_type=std_logic lab=vdd}
 T {carries V_lo at ss} 1530 1834 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 0 2000 0 0 {name=Nload_p1 model=pmos_lvt nfin=1 l=320n extra="m=2048"}
+C {kit/pmos_lvt.sym} 0 2000 0 0 {name=Nload_p1 model=pmos_lvt nfin=1 l=320n extra="m=6144"}
 C {lab_pin.sym} 20 1970 0 1 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2000 0 0 {name=l128 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 20 2030 0 1 {name=l129 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 20 2000 0 1 {name=l130 sig_type=std_logic lab=vdd}
-T {2048 units, mirrors set the offset} 30 2034 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 300 2000 0 0 {name=Nload_p2 model=pmos_lvt nfin=1 l=320n extra="m=2048"}
+T {6144 units, mirrors set the offset} 30 2034 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 300 2000 0 0 {name=Nload_p2 model=pmos_lvt nfin=1 l=320n extra="m=6144"}
 C {lab_pin.sym} 320 1970 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 2000 0 0 {name=l132 sig_type=std_logic lab=pd2}
 C {lab_pin.sym} 320 2030 0 1 {name=l133 sig_type=std_logic lab=pd2}
 C {lab_pin.sym} 320 2000 0 1 {name=l134 sig_type=std_logic lab=vdd}
-T {2048 units, mirrors set the offset} 330 2034 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 600 2000 0 0 {name=Nload_n1 model=nmos_lvt nfin=1 l=320n extra="m=2048"}
+T {6144 units, mirrors set the offset} 330 2034 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 600 2000 0 0 {name=Nload_n1 model=nmos_lvt nfin=1 l=320n extra="m=6144"}
 C {lab_pin.sym} 620 1970 0 1 {name=l135 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 580 2000 0 0 {name=l136 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 620 2030 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 2000 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {2048 units, mirrors set the offset} 630 2034 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 900 2000 0 0 {name=Nload_n2 model=nmos_lvt nfin=1 l=320n extra="m=2048"}
+T {6144 units, mirrors set the offset} 630 2034 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 900 2000 0 0 {name=Nload_n2 model=nmos_lvt nfin=1 l=320n extra="m=6144"}
 C {lab_pin.sym} 920 1970 0 1 {name=l139 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 880 2000 0 0 {name=l140 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 920 2030 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2000 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {2048 units, mirrors set the offset} 930 2034 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 1200 2000 0 0 {name=Ncross_p model=pmos_lvt nfin=1 l=320n extra="m=2048"}
+T {6144 units, mirrors set the offset} 930 2034 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 1200 2000 0 0 {name=Ncross_p model=pmos_lvt nfin=1 l=320n extra="m=6144"}
 C {lab_pin.sym} 1220 1970 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 2000 0 0 {name=l144 sig_type=std_logic lab=pd2}
 C {lab_pin.sym} 1220 2030 0 1 {name=l145 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 1220 2000 0 1 {name=l146 sig_type=std_logic lab=vdd}
-T {2048 units, mirrors set the offset} 1230 2034 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 1500 2000 0 0 {name=Ncross_n model=nmos_lvt nfin=1 l=320n extra="m=2048"}
+T {6144 units, mirrors set the offset} 1230 2034 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 1500 2000 0 0 {name=Ncross_n model=nmos_lvt nfin=1 l=320n extra="m=6144"}
 C {lab_pin.sym} 1520 1970 0 1 {name=l147 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 1480 2000 0 0 {name=l148 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 1520 2030 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 2000 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {2048 units, mirrors set the offset} 1530 2034 0 0 0.2 0.2 {}
-C {kit/pmos_lvt.sym} 0 2200 0 0 {name=Nout_p model=pmos_lvt nfin=1 l=320n extra="m=2048"}
+T {6144 units, mirrors set the offset} 1530 2034 0 0 0.2 0.2 {}
+C {kit/pmos_lvt.sym} 0 2200 0 0 {name=Nout_p model=pmos_lvt nfin=1 l=320n extra="m=6144"}
 C {lab_pin.sym} 20 2170 0 1 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2200 0 0 {name=l152 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 20 2230 0 1 {name=l153 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 20 2200 0 1 {name=l154 sig_type=std_logic lab=vdd}
-T {2048 units, mirrors set the offset} 30 2234 0 0 0.2 0.2 {}
-C {kit/nmos_lvt.sym} 300 2200 0 0 {name=Nout_n model=nmos_lvt nfin=1 l=320n extra="m=2048"}
+T {6144 units, mirrors set the offset} 30 2234 0 0 0.2 0.2 {}
+C {kit/nmos_lvt.sym} 300 2200 0 0 {name=Nout_n model=nmos_lvt nfin=1 l=320n extra="m=6144"}
 C {lab_pin.sym} 320 2170 0 1 {name=l155 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 280 2200 0 0 {name=l156 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 320 2230 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2200 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {2048 units, mirrors set the offset} 330 2234 0 0 0.2 0.2 {}
+T {6144 units, mirrors set the offset} 330 2234 0 0 0.2 0.2 {}
 T {Output stage} 0 2510 0 0 0.4 0.4 {}
 C {kit/nmos_lvt.sym} 0 2600 0 0 {name=Nsink model=nmos_lvt nfin=1 l=160n extra="m=120"}
 C {lab_pin.sym} 20 2570 0 1 {name=l159 sig_type=std_logic lab=drive}
@@ -277,14 +277,14 @@ C {lab_pin.sym} 280 2600 0 0 {name=l164 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 2630 0 1 {name=l165 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 320 2600 0 1 {name=l166 sig_type=std_logic lab=vdd}
 T {100 uA, so I_CPM moves Nsink little} 330 2634 0 0 0.2 0.2 {}
-C {kit/res.sym} 600 2600 0 0 {name=Rzero value=8k}
+C {kit/res.sym} 600 2600 0 0 {name=Rzero value=4k}
 C {lab_pin.sym} 600 2570 0 0 {name=l167 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 600 2630 0 0 {name=l168 sig_type=std_logic lab=comp}
-T {zero for phase margin} 630 2634 0 0 0.2 0.2 {}
-C {kit/cap.sym} 900 2600 0 0 {name=Ccomp value=5p}
+T {zero for phase margin, placed for the 15 pF} 630 2634 0 0 0.2 0.2 {}
+C {kit/cap.sym} 900 2600 0 0 {name=Ccomp value=15p}
 C {lab_pin.sym} 900 2570 0 0 {name=l169 sig_type=std_logic lab=comp}
 C {lab_pin.sym} 900 2630 0 0 {name=l170 sig_type=std_logic lab=stage1}
-T {Miller, loop crosses 7 to 35 MHz} 930 2634 0 0 0.2 0.2 {}
+T {Miller, three times for the tripled first stage} 930 2634 0 0 0.2 0.2 {}
 T {Force switch} 0 2910 0 0 0.4 0.4 {}
 T {The loop senses vx beyond the switch, so the switch drop never reaches vx.} 0 2940 0 0 0.2 0.2 {}
 C {kit/pmos_lvt.sym} 0 3000 0 0 {name=Nforce_p model=pmos_lvt nfin=32 l=20n}

@@ -130,8 +130,11 @@ Findings on the plan
      - medium
      - The divider domain is timed at 1 ns, and band and ratio change
        through one handshake.
-     - flow bench at 1 ns (pending). The model asserts that the ring never
-       runs above the divider's measured maximum input (built).
+     - flow bench, with the divider domain timed at 1 ns (built). The model
+       asserts that no divider output period is shorter than the 1 ns that
+       the flow times (divider_timing, built, checked in every model and
+       logic bench run), and that the ring never runs above the divider's
+       measured maximum input (built).
 
 Second review of the plan
 -------------------------

@@ -122,3 +122,36 @@ def subckt_netlist_files(signoff_netlist_path):
     if not found:
         raise MismatchError(f"{signoff_netlist_path} includes no file")
     return found
+
+
+def worst_of_seeds(nominal, seeds, worse):
+    """Worst of the no-mismatch figures and every seed's, figure by figure.
+
+    nominal maps a figure to its value; seeds maps each seed to its own such
+    map; worse maps a figure to "max" where a larger value is worse or to
+    "min" where a smaller one is. Returns {figure: (value, seed)}, with seed
+    None where the no-mismatch run is the worst. A seed without a figure, or
+    with one that is not finite, fails rather than being left out."""
+    if not seeds:
+        raise MismatchError("no seed to choose from")
+    unknown = [kind for kind in worse.values() if kind not in ("max", "min")]
+    if unknown or not worse:
+        raise MismatchError(f"each figure needs max or min, not {unknown or 'nothing'}")
+    runs = [(None, nominal)] + list(seeds.items())
+    found = {}
+    for figure, kind in worse.items():
+        best = None
+        for seed, figures in runs:
+            label = "the no-mismatch run" if seed is None else f"seed {seed}"
+            if figures is None or figure not in figures:
+                raise MismatchError(f"{label} has no {figure}")
+            try:
+                value = float(figures[figure])
+            except (TypeError, ValueError):
+                raise MismatchError(f"{label} gives {figure} = {figures[figure]!r}") from None
+            if not math.isfinite(value):
+                raise MismatchError(f"{label} gives {figure} = {value}")
+            if best is None or (value > best[0] if kind == "max" else value < best[0]):
+                best = (value, seed)
+        found[figure] = best
+    return found

@@ -21,6 +21,10 @@ module pll_model (
 
   localparam int SHOWN = 5;
 
+  // The period the layout flow times the divider domain at (div_clk in
+  // flow/constraints.sdc); a shorter divider output period is a failure
+  localparam real DIVIDER_TIMED_S = 1.0e-9;
+
   logic [2:0] band, trim;
   logic [1:0] level_sel;
   logic [4:0] ratio;
@@ -80,6 +84,7 @@ module pll_model (
   sinter_ctrl control (
     .ref_clk      (ref_clk),
     .div_clk      (fdiv),
+    .ratio_clk    (fdiv),
     .rst_n        (rst_n),
     .reg_write    (reg_write),
     .reg_address  (reg_address),
@@ -190,8 +195,9 @@ module pll_model (
 
   // Assertions: 0 ring above the divider's maximum input, 1 divider period
   // not its commanded ratio, 2 flag pulse shorter than a clock period,
-  // 3 vc outside 0.2 to 0.5 V while locked, 4 unknown control or flag
-  localparam int KINDS = 5;
+  // 3 vc outside 0.2 to 0.5 V while locked, 4 unknown control or flag,
+  // 5 divider output period shorter than its domain is timed at
+  localparam int KINDS = 6;
   string  kind_name [0:KINDS-1];
   longint checked [0:KINDS-1];
   longint failed [0:KINDS-1];
@@ -202,6 +208,7 @@ module pll_model (
     kind_name[2] = "flag_glitch";
     kind_name[3] = "vc_window";
     kind_name[4] = "unknown_value";
+    kind_name[5] = "divider_timing";
     for (int k = 0; k < KINDS; k++) begin
       checked[k] = 0;
       failed[k] = 0;
@@ -258,6 +265,18 @@ module pll_model (
       have_commanded = rst_n === 1'b1;
     end
   endfunction
+
+  // Divider output period against the divider domain's timed period
+  real divider_edge_s = -1.0;
+
+  always @(posedge fdiv) begin
+    if (divider_edge_s >= 0.0 && rst_n === 1'b1) begin
+      checked[5]++;
+      if (now_s() - divider_edge_s < DIVIDER_TIMED_S)
+        fail(5, $sformatf("period=%.4e timed=%.4e", now_s() - divider_edge_s, DIVIDER_TIMED_S));
+    end
+    divider_edge_s = now_s();
+  end
 
   // Flag pulses. The shortest legal pulse is one period of the faster
   // clock, the divider output at ratio 4 at the divider's maximum input.

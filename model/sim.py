@@ -209,13 +209,14 @@ def parse(text):
 def check_assertions(output):
     """Fail on any assertion that failed, and on a missing assertion report."""
     names = {record.get("name") for record in output["assert"]}
-    expected = {"ring_fmax", "divider_period", "flag_glitch", "vc_window", "unknown_value"}
+    expected = {"ring_fmax", "divider_period", "flag_glitch", "vc_window", "unknown_value", "divider_timing"}
     if names != expected:
         raise ModelError(f"assertion report incomplete: {sorted(names)}", output)
     # The ring, the divider and the controls run in every run past start-up
     if output["done"][0]["time"] > 1e-6:
         idle = [record["name"] for record in output["assert"]
-                if record["name"] in ("ring_fmax", "divider_period", "unknown_value") and record["checked"] == 0]
+                if record["name"] in ("ring_fmax", "divider_period", "unknown_value", "divider_timing")
+                and record["checked"] == 0]
         if idle:
             raise ModelError(f"assertions never evaluated: {', '.join(idle)}", output)
     bad = [record for record in output["assert"] if record["failed"] != 0]

@@ -6,6 +6,9 @@ module divider_ctrl #(
   parameter logic [4:0] COUNT_RATIO = 5'd8
 ) (
   input  logic        div_clk,
+  // The same divider output on a clock tree of its own, so that the ratio
+  // reaches the divider within its first input period
+  input  logic        ratio_clk,
   input  logic        rst_n,
 
   // Settings from the reference domain, held while a request is open
@@ -68,13 +71,19 @@ module divider_ctrl #(
       band_delayed  <= 3'd3;
       count_delayed <= 1'b0;
       band          <= 3'd3;
-      ratio         <= 5'd16;
     end else begin
       band_delayed  <= band_next;
       count_delayed <= count_mode;
       band          <= band_delayed;
-      ratio         <= count_delayed ? COUNT_RATIO : modulator_ratio;
     end
+  end
+
+  // Ratio register on the short tree
+  always_ff @(posedge ratio_clk or negedge rst_n) begin
+    if (!rst_n)
+      ratio <= 5'd16;
+    else
+      ratio <= count_delayed ? COUNT_RATIO : modulator_ratio;
   end
 
 endmodule

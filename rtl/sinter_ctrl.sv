@@ -11,6 +11,7 @@ module sinter_ctrl #(
 ) (
   input  logic        ref_clk,
   input  logic        div_clk,
+  input  logic        ratio_clk,
   input  logic        rst_n,
   input  logic        reg_write,
   input  logic [3:0]  reg_address,
@@ -229,6 +230,7 @@ module sinter_ctrl #(
 
   divider_ctrl divider (
     .div_clk        (div_clk),
+    .ratio_clk      (ratio_clk),
     .rst_n          (rst_div_n),
     .request_toggle (request_toggle),
     .set_int        (set_int),

@@ -31,8 +31,8 @@ def test_band_tables_read():
         assert table["corner"] == corner
         assert len(table["bands"]) == 8
     tt = logic.read_band_table(CASES / "band_table_tt.txt")
-    assert tt["bands"][0][0] == pytest.approx(1.2951e9)
-    assert tt["bands"][7][2] == pytest.approx(5.9536e9)
+    assert tt["bands"][0][0] == pytest.approx(1.1983e9)
+    assert tt["bands"][7][2] == pytest.approx(5.8778e9)
     assert logic.read_band_table(CASES / "band_table_ss.txt")["vdd"] == pytest.approx(0.665)
 
 
@@ -62,12 +62,12 @@ def test_table_params_follow_the_corner():
     assert params["levels"]["hi"] == pytest.approx(0.483 * 0.665 / 0.7)
     assert params["filter"]["r1"] == pytest.approx(3.0e3 * 1.2)
     assert params["filter"]["c1"] == pytest.approx(16e-12 * 1.2)
-    assert params["divider_fmax"] == pytest.approx(1.15 * 4.9106e9)
+    assert params["divider_fmax"] == pytest.approx(1.15 * 5.0212e9)
     assert params["ring"]["vc"][-1] == pytest.approx(0.665)
     # the point added at 0.1 V continues the slope from 0.2 to 0.35 V
-    assert params["ring"]["f"][0][0] == pytest.approx(0.9560e9 - (1.1441e9 - 0.9560e9) * 2 / 3)
+    assert params["ring"]["f"][0][0] == pytest.approx(0.9482e9 - (1.1565e9 - 0.9482e9) * 2 / 3)
     slow = logic.table_params(table, scale=0.5, current=2.0)
-    assert slow["ring"]["f"][4][2] == pytest.approx(0.5 * 2.2581e9)
+    assert slow["ring"]["f"][4][2] == pytest.approx(0.5 * 2.2884e9)
     assert slow["pump"]["main_up"][2] == pytest.approx(80e-6)
 
 

@@ -1,5 +1,6 @@
 # Real-number model and its runner
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -305,6 +306,7 @@ assert name=divider_period checked=10 failed=0
 assert name=flag_glitch checked=0 failed=0
 assert name=vc_window checked=0 failed=0
 assert name=unknown_value checked=4 failed=0
+assert name=divider_timing checked=10 failed=0
 done time=2e-06
 """
 
@@ -346,6 +348,37 @@ def test_missing_assertion_report_fails():
     text = GOOD.replace("assert name=vc_window checked=0 failed=0\n", "")
     with pytest.raises(sim.ModelError):
         sim.check_assertions(sim.parse(text))
+
+
+def test_divider_timing_failure_fails():
+    text = GOOD.replace("name=divider_timing checked=10 failed=0", "name=divider_timing checked=10 failed=1")
+    with pytest.raises(sim.ModelAssertion):
+        sim.check_assertions(sim.parse(text))
+
+
+def fast_ring_params(frequency):
+    params = sim.nominal_params()
+    params["divider_fmax"] = 20e9
+    params["ring"]["f"] = [[frequency * (1 + 0.01 * band + 0.001 * point) for point in range(len(row))]
+                           for band, row in enumerate(params["ring"]["f"])]
+    return params
+
+
+def test_divider_timing_in_the_model(tmp_path):
+    # Counting at ratio 8, a ring at 8.8 GHz gives 0.91 ns periods, under the
+    # divider domain's 1 ns, and one at 7.0 GHz gives 1.14 ns
+    with pytest.raises(sim.ModelAssertion, match="divider_timing"):
+        sim.run(fast_ring_params(8.8e9), {"name": "calibrate", "ratio": 12.8}, tmp_path / "fast")
+    result = sim.run(fast_ring_params(7.0e9), {"name": "calibrate", "ratio": 12.8}, tmp_path / "slow")
+    assert result["cal_failed"]
+
+
+def test_divider_timing_matches_the_flow_constraint():
+    sdc = (ROOT / "flow" / "constraints.sdc").read_text()
+    period_ps = float(re.search(r"create_clock\s+-name\s+div_clk\s+-period\s+([0-9.]+)", sdc).group(1))
+    model = (ROOT / "model" / "pll_model.sv").read_text()
+    timed_s = float(re.search(r"DIVIDER_TIMED_S\s*=\s*([0-9.eE+-]+);", model).group(1))
+    assert timed_s == pytest.approx(period_ps * 1e-12, rel=1e-9)
 
 
 def test_params_refuse_missing_or_bad_entries():

@@ -284,6 +284,39 @@ def test_gain_trim_follows_the_calibration_boundaries():
         spur.gain_trim(-1.0, 3e3)
 
 
+def test_trim_place_by_hand():
+    """A gain of exactly 0.14 at trim 3 lies on the boundary between codes 3 and 4; one step more is a code lower."""
+    assert spur.trim_place(0.14 / 0.12, 3e3) == pytest.approx(3.5, abs=1e-9)
+    assert spur.trim_place(0.14 * 1.116 / 0.12, 3e3) == pytest.approx(2.5, abs=1e-9)
+    assert spur.trim_place(0.14 / 0.12, 6e3) == pytest.approx(3.5 - math.log(2) / math.log(1.116), abs=1e-9)
+
+
+def test_clamped_trim_inside_the_range_is_the_calibration_code():
+    for place in (0.1, 3.7, 7.9):
+        kvco = 0.14 * 1.116 ** (3.5 - place) / 0.12
+        assert spur.clamped_trim(kvco, 3e3) == (spur.gain_trim(kvco, 3e3), pytest.approx(place), False)
+
+
+def test_clamped_trim_beyond_either_end_takes_the_end_code_and_fails():
+    """Past half a step beyond code 7 or code 0 the calibration fails, and the bench measures at that end code."""
+    high_need = 0.14 * 1.116 ** (3.5 - 8.1) / 0.12
+    low_need = 0.14 * 1.116 ** (3.5 + 0.1) / 0.12
+    assert spur.clamped_trim(high_need, 3e3) == (7, pytest.approx(8.1), True)
+    assert spur.clamped_trim(low_need, 3e3) == (0, pytest.approx(-0.1), True)
+    assert spur.gain_trim(high_need, 3e3) is None and spur.gain_trim(low_need, 3e3) is None
+
+    # ss with the passives at 0.8: 0.859 per volt, R1 2.4 kOhm, I_CPM R1 K_VCO/f 0.0825
+    assert spur.clamped_trim(0.859, 2.4e3) == (7, pytest.approx(8.323, abs=1e-3), True)
+
+
+def test_clamped_trim_refuses_a_garbled_gain():
+    for kvco in (0.0, -0.9, math.nan, math.inf):
+        with pytest.raises(spur.BenchError, match="positive and finite"):
+            spur.clamped_trim(kvco, 3e3)
+    with pytest.raises(spur.BenchError):
+        spur.clamped_trim(0.9, -3e3)
+
+
 def test_first_lag_steps_against_the_charge():
     assert spur.first_lag((0.0, 289e-18), 11.16e-6) == pytest.approx(-25.90e-12, abs=0.01e-12)
     assert spur.first_lag((0.0, -100e-18), 10e-6) == pytest.approx(10e-12)

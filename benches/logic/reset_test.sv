@@ -21,6 +21,7 @@ module reset_test;
   sinter_ctrl dut (
     .ref_clk      (ref_clk),
     .div_clk      (div_clk),
+    .ratio_clk    (div_clk),
     .rst_n        (rst_n),
     .reg_write    (reg_write),
     .reg_address  (reg_address),

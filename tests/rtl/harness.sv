@@ -6,6 +6,7 @@ module harness;
 
   logic        ref_clk;
   logic        div_clk;
+  logic        ratio_clk;
   logic        rst_n;
   logic        reg_write;
   logic [3:0]  reg_address;
@@ -29,6 +30,8 @@ module harness;
   integer      failures;
   logic        ref_running;
   real         ref_half_period;
+
+  assign ratio_clk = div_clk;
 
   sinter_ctrl dut (.*);
 

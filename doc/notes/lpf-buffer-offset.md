@@ -14,3 +14,6 @@ Fix: input pairs of 1024 units and mirrors of 2048 units at 320 nm, with
 8 uA tails so that each unit stays well above its leakage at 125 C. The
 offset is now 0.83 mV sigma at tt and ff and 0.87 mV at ss (16 seeds,
 worst 1.7 mV). The forced-level bench itself runs without mismatch.
+
+These sizes were later changed again: see "Level buffer offset too large for
+the sink row" (three copies of the input stage, 24 uA tails).

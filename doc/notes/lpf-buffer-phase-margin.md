@@ -13,3 +13,7 @@ now crosses at 6.8 to 35 MHz with at least 82 degrees of phase margin at
 V_lo, V_mid and V_hi, and at V_mid with the 62 uA load (scratch loop-gain
 runs with the loop broken at the vx input, tt, ss and ff). The zero leaves a
 slow tail of about 50 ns at ss, which the forced-level bench waits out.
+
+The buffer was later widened to three copies of its input stage, with Ccomp
+at 15 pF and Rzero at 4 kOhm: see "Level buffer offset too large for the
+sink row" for its margins.
