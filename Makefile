@@ -95,6 +95,8 @@ datasheet: venv
 	cp $(SPEC)/ring/tt/tuning_tt.png $(SPEC)/model/tt/phase_noise_tt.png doc/plots/
 	$(PYTHON) doc/plots/plot_settling.py $(SPEC)/model/tt --run "$(RUN_NAME)"
 	$(PYTHON) doc/plots/plot_lock_transient.py $(SPEC)/loop/tt --run "$(RUN_NAME)"
+	klayout -zz -rd gds=$(SPEC)/flow/tt/flow/results/asap7/sinter_ctrl/base/6_final.gds \
+		-rd out=doc/plots/routed_logic.png -r flow/picture.py
 
 # Behavioural loop with the modulator RTL
 behav: venv cosim

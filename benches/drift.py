@@ -31,9 +31,10 @@ GRID_HZ = 5e6
 # with less capacitor load, slow down more when hot. With --every-band every
 # band ran at every level and extreme at ss (schematic): the drift ran from
 # -1.1% in band 0 to -4.2% in band 7 between -40 C, 0.665 V and 125 C,
-# 0.665 V, and the interpolation missed the measured drift by 0.64% at most,
-# so the room is reduced by BAND_BOUND_PCT.
-BAND_BOUND_PCT = 0.7
+# 0.665 V, and the interpolation missed the measured drift by 0.64% at most.
+# On the ring of the release the same run missed by 0.779% at most, so the
+# room is reduced by BAND_BOUND_PCT of 0.8.
+BAND_BOUND_PCT = 0.8
 
 
 class BenchError(RuntimeError):

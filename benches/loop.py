@@ -83,6 +83,11 @@ LAG_TOLERANCE = 5e-12
 OPTIONS = "method=gear rshunt=1e10 chgtol=1e-15"
 SETTLE_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 reltol=2e-3 vntol=1e-5 abstol=1e-10"
 TRANSISTOR_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 vntol=1e-5 abstol=1e-10 klu"
+# At ss (125 C) the whole deck without mismatch found no operating point with
+# rshunt at 1e10, and did with 1e8; the divider's TSPC cell has nodes that
+# float at DC. A corner whose start fails runs every transistor deck with
+# these options, and says so (doc/notes/loop-whole-deck-shunt.md).
+FALLBACK_OPTIONS = TRANSISTOR_OPTIONS.replace("rshunt=1e10", "rshunt=1e8")
 # ngspice sets trtol to 1 in any deck with an XSPICE device and ignores
 # .options trtol there, so these decks set the control variable xtrtol
 # instead (doc/notes/loop-cpu.md).  KLU factors and solves the whole decks
@@ -1019,7 +1024,7 @@ def step_cell(cells):
 
 
 def whole_deck(env, params, netlist, band, level, edges, enable, stop, prime, data_name, runs, bias_edges=None,
-               nodeset=""):
+               nodeset="", options=TRANSISTOR_OPTIONS):
     """The whole transistor deck, the filter started at level, the detector enabled at enable.
 
     With bias_edges, the bias leaf takes its reference from a pad of its own
@@ -1046,7 +1051,7 @@ def whole_deck(env, params, netlist, band, level, edges, enable, stop, prime, da
                   enable=step_pwl(enable, 0, "{vdd}"), force="0 0", test_level=f"{level:.6f}",
                   test_ohms=TEST_SOURCE_OHMS, codes=codes(band, trim=params.get("trim", TRIM)),
                   vc=f"{level:.6f}", vx=f"{level:.6f}", vctrl=f"{level:.6f}",
-                  ring_start=ring_start, bias_start=bias_start, options=TRANSISTOR_OPTIONS,
+                  ring_start=ring_start, bias_start=bias_start, options=options,
                   xtrtol=TRANSISTOR_XTRTOL, stop=f"{stop:.6e}",
                   max_step=f"{TRANSISTOR_MAX_STEP:.3e}", data=data_name, nodeset=nodeset, **split)
     return string.Template(WHOLE_DECK).substitute(values)
@@ -1146,8 +1151,16 @@ def align_run(env, params, netlist, band, settle, level, prime, runs, own_pad=Tr
     edges = grid_edges(settle["first"], period, ALIGN_STOP)
     arguments = (env, params, netlist, band, level, edges, 2 * ALIGN_STOP, ALIGN_STOP, prime, "align.dat", runs,
                  edges if own_pad else None)
-    nodeset = nominal_start(env, netlist, whole_deck(*arguments), runs)
-    data = simulate(env, "align", whole_deck(*arguments, nodeset=nodeset), ALIGN_STOP, "align.dat", WHOLE_NODES, runs)
+    options = TRANSISTOR_OPTIONS
+    try:
+        nodeset = nominal_start(env, netlist, whole_deck(*arguments), runs)
+    except spice.SimulationError:
+        options = FALLBACK_OPTIONS
+        print("  the whole deck without mismatch found no operating point with rshunt 1e10, so every transistor "
+              "deck at this corner runs with rshunt 1e8 (10 nA a volt on each node)", flush=True)
+        nodeset = nominal_start(env, netlist, whole_deck(*arguments, options=options), runs)
+    data = simulate(env, "align", whole_deck(*arguments, nodeset=nodeset, options=options), ALIGN_STOP, "align.dat",
+                    WHOLE_NODES, runs)
     vdd = params["vdd"]
     divider = rising_edges(data["time"], data["v(fdiv)"], vdd, RESET_END - 0.1e-9, 2, "align divider")
     priming_end = 1.02e-9 + prime * 0.2e-12 + 20e-12
@@ -1161,7 +1174,7 @@ def align_run(env, params, netlist, band, settle, level, prime, runs, own_pad=Tr
     print(f"  align: divider edges at {divider[0] * 1e9:.3f} and {divider[1] * 1e9:.3f} ns ({count} cycles), "
           f"ring {error:+.0f} ppm off the target from {late[0] * 1e9:.1f} ns with the filter at {level:.5f} V",
           flush=True)
-    return divider[:2], count, error, nodeset
+    return divider[:2], count, error, nodeset, options
 
 
 def transistor_runs(env, params, netlist, band, settle, runs):
@@ -1176,7 +1189,7 @@ def transistor_runs(env, params, netlist, band, settle, runs):
     prime = settle["edge_number"] - 2
     level = settle["state"]["vx"]
     print(f"whole transistor deck from the settling run's state, modulator primed {prime} steps", flush=True)
-    divider, count, error, nodeset = align_run(env, params, netlist, band, settle, level, prime, runs)
+    divider, count, error, nodeset, options = align_run(env, params, netlist, band, settle, level, prime, runs)
     if count != settle["counts"][prime + 1]:
         raise BenchError(f"the whole deck's first divider period counted {count}, the settling run's "
                          f"{settle['counts'][prime + 1]}")
@@ -1201,7 +1214,7 @@ def transistor_runs(env, params, netlist, band, settle, runs):
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(simulate, env, name,
                                      whole_deck(env, params, netlist, band, level, edges, enable, stop, prime,
-                                                f"{name}.dat", runs, grid, nodeset),
+                                                f"{name}.dat", runs, grid, nodeset, options),
                                      stop, f"{name}.dat", WHOLE_NODES, runs)
                    for name, (edges, stop) in decks.items()}
         data = {name: future.result() for name, future in futures.items()}

@@ -55,7 +55,8 @@ def whole_run(env, params, netlist, band, settle, runs):
     prime = settle["edge_number"] - 2
     level = settle["state"]["vx"]
     print(f"whole transistor deck from the settling run's state, modulator primed {prime} steps", flush=True)
-    divider, count, error, _ = loop.align_run(env, params, netlist, band, settle, level, prime, runs, own_pad=False)
+    divider, count, error, _, options = loop.align_run(env, params, netlist, band, settle, level, prime, runs,
+                                                      own_pad=False)
     if count != settle["counts"][prime + 1]:
         raise loop.BenchError(f"the whole deck's first divider period counted {count}, the settling run's "
                               f"{settle['counts'][prime + 1]}")
@@ -91,7 +92,8 @@ def whole_run(env, params, netlist, band, settle, runs):
           + ", ".join(f"{value:.1f}" for value in worst) + " ppm in the linear loop", flush=True)
     loop.settled_bias(env, netlist, first, "xtop.xbias", runs)
     grid = loop.grid_edges(first, period, stop)
-    text = loop.whole_deck(env, params, netlist, band, level, grid, enable, stop, prime, "whole.dat", runs)
+    text = loop.whole_deck(env, params, netlist, band, level, grid, enable, stop, prime, "whole.dat", runs,
+                           options=options)
     data = loop.simulate(env, "whole", text, stop, "whole.dat", loop.WHOLE_NODES, runs)
 
     # Divider counts, then the two windows at the end

@@ -84,9 +84,9 @@ temperature and supply at fixed codes.
 
 Eight bands cover the range. Band code band[2:0] drives a thermometer bank
 of seven switched capacitors on the ring's stage nodes, decoded inside the
-ring leaf, and neighbouring bands are 1.18 to 1.19 apart at tt (ring bench
-in the CI run of commit d645358, schematic). In each band the frequency rises with vctrl over the control
-range of 0.2 to 0.5 V. The pump trim trim[2:0] sets the loop gain, which
+ring leaf, and neighbouring bands are 1.179 to 1.183 apart at 0.35 V at tt
+(ring bench in RELEASE_RUN, schematic). In each band the frequency rises
+with vctrl over the control range of 0.2 to 0.5 V. The pump trim trim[2:0] sets the loop gain, which
 the gain calibration chooses.
 
 Calibration
@@ -95,8 +95,8 @@ Calibration
 Before the loop closes the logic finds the band and trim with the loop
 open. The detector is held off and a force switch holds vx at one of three
 levels from a resistor ladder in the bias leaf, V_lo, V_mid and V_hi. They
-are ratios of the supply, 0.220, 0.350 and 0.480 V at tt (ring bench in the
-CI run of commit d645358, schematic). A buffered level selector
+are ratios of the supply, 0.220, 0.350 and 0.480 V at tt (spur bench in
+RELEASE_RUN, schematic). A buffered level selector
 inside the filter leaf feeds the switch, so calibration runs on the IP
 alone. The logic counts the divider output against the reference at each
 level to choose the band, and counts twice more at V_mid, once with the
@@ -227,7 +227,8 @@ within one ring period after the rising edge of fdiv, less about 40 ps at
 tt, because the first divider cell reads its control on the next ring edge,
 and r0 must change only while fdiv is high. The logic's divider domain is
 timed separately at a clock of 1 ns, the shortest divider period that a
-retune can reach. In the benches each logic output reaches the analog top
+retune can reach, and the ratio ports leave the logic within 173 ps of the
+clock at the ratio_clk pin (Layout of the logic). In the benches each logic output reaches the analog top
 through a kit buffer (BUFx2_ASAP7_75t_L).
 
 Control logic
@@ -235,7 +236,8 @@ Control logic
 
 The control logic is the module sinter_ctrl in rtl/sinter_ctrl.sv. It has
 two clock domains, the reference (ref_clk) and the divider output
-(div_clk). rst_n is asynchronous and is synchronised into each domain.
+(div_clk, with ratio_clk for the ratio register). rst_n is asynchronous and
+is synchronised into each domain.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +255,12 @@ two clock domains, the reference (ref_clk) and the divider output
      - in
      - divider
      - fdiv of the analog top
+   * - ratio_clk
+     - in
+     - divider
+     - fdiv of the analog top, on its own pin. It clocks only the ratio
+       register, so that its clock tree is short and the ratio settles
+       within the divider's budget; tie it to the same fdiv as div_clk
    * - rst_n
      - in
      - none
@@ -481,10 +489,10 @@ the loop stays open. Start a new calibration with start.
 Timing of the sequences
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from the logic bench (benches/logic.py) in the CI run of
-commit d645358. The bench runs the RTL in the model on band tables shaped
-like the ring bench's tt, ss and ff curves (tests/cases/band_table_*.txt),
-so they are model figures.
+These figures come from the logic bench (benches/logic.py) in RELEASE_RUN.
+The bench runs the RTL in the model on band tables shaped like the ring
+bench's tt, ss and ff curves (tests/cases/band_table_*.txt), so they are
+model figures.
 
 .. list-table::
    :header-rows: 1
@@ -492,16 +500,16 @@ so they are model figures.
    * - Sequence
      - Time
    * - start to lock, N = 12.8 and 8.5
-     - 67.2 and 67.1 us
-   * - DVFS 12.8 to 13.0, in band 4
-     - within 100 ppm after 0.41 us, lock again after 2.09 us
+     - 67.1 and 67.1 us
+   * - DVFS 12.8 to 13.0, into band 5
+     - within 100 ppm after 0.99 us, lock again after 2.32 us
    * - DVFS 12.8 to 16, and on to 8
-     - within 100 ppm after 0.78 and 0.85 us, lock again after 2.18 and
-       2.20 us
+     - within 100 ppm after 0.64 and 0.62 us, lock again after 2.11 and
+       2.12 us
    * - reference stopped, to lock low and loss_of_lock high
-     - 6 divider cycles after the reference's last edge
+     - 7 divider cycles after the reference's last edge
    * - reference back, to lock
-     - 2.64 us
+     - 2.86 us
 
 Performance
 -----------
@@ -524,8 +532,8 @@ Reading the table
 - power is the analog blocks simulated on the schematic with the ring near
   4.0 GHz, plus the logic estimated from the synthesised netlist (cell
   counts and stated energies for each flop and toggle), which is not
-  simulated. In the CI run of commit d645358 the analog part was 0.698 mW
-  and the logic estimate 0.426 mW.
+  simulated. In RELEASE_RUN the analog part was POWER_ANALOG mW and the
+  logic estimate POWER_LOGIC mW.
 - The loop rows come from the loop bench, which splits the closed loop in
   two parts, as the specification allows. The settling run has a
   behavioural ring and divider fitted at that corner, with the PFD, pumps,
@@ -545,7 +553,13 @@ Reading the table
   RTL's own calibration has run in the model on the measured blocks. The
   settle row leaves out the highest net-current seed, which settles faster
   than the lowest.
-- The forced rows are measured without mismatch (see Caveats).
+- forced_sink takes the worst of no mismatch and seeds 1 and 2, whose
+  threshold draws fall in the filter and bias leaves, so the level
+  buffer's offset counts in full. The other forced rows are measured
+  without mismatch.
+- The ring rows take the worst of no mismatch and seeds 1 to 4, with draws
+  in every leaf of the ring bench; the rows with doubled wire loads run
+  without mismatch.
 
 Jitter
 ~~~~~~
@@ -574,7 +588,7 @@ ring's control path, doc/notes/jitter-ring-control-noise.md).
 
    Phase noise by source at 3.2 GHz (N = 12.8), tt. An estimate from
    schematic sensitivities and device noise through the model's loop, from
-   the model bench in the CI run of commit d645358.
+   the model bench in RELEASE_RUN.
 
 Plots
 -----
@@ -583,20 +597,20 @@ Plots
    :width: 90%
 
    Ring tuning curves, every band, tt, schematic (ring bench with its bias
-   leaf, output buffer and divider cell, CI run of commit d645358).
+   leaf, output buffer and divider cell, RELEASE_RUN).
 
 .. figure:: plots/settling_tt.png
    :width: 80%
 
    The slowest DVFS step of each direction at tt, in the model. The model
-   bench's step runs of the CI run of commit d645358 were run again by
+   bench's step runs of RELEASE_RUN were run again by
    doc/plots/plot_settling.py, which checks that each gives the bench's own
    settling time.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 100%
 
-   The loop bench at tt, CI run of commit d645358. The settling run (PFD,
+   The loop bench at tt, RELEASE_RUN. The settling run (PFD,
    pumps, filter and bias on transistors, behavioural ring and divider)
    and the answer of the whole transistor deck to a 1% reference step
    against the model's.
@@ -607,16 +621,16 @@ Doubled wire loads
 The report Doubled wire loads (doc/wire_loads.rst) gives how the band rows,
 the limiter margin and the pump matching move when every wire load doubles
 from 0.15 to 0.3 fF, and where each row first fails as the load rises to
-4.8 fF. The rows ending in _wire2x in the table above are the doubled
-loads. In the runs of that report (benches of commit 5d6fb89, schematic),
-doubling slowed the top band by 4 to 5% and the lowest band by less than
-0.5%, the overlap grew a little, the limiter margin stayed at its lower
-bound of 60%, and the pump errors moved by less than 0.2 percentage
-points. On the sweep the top band first fell below 4.0 GHz at ss with
-0.6 fF (3.94 GHz), and at that load the pump bench could not measure at
-ss. An extracted ring on this kit runs at 0.45 to 0.8 of
-its bare schematic, so the top band at ss cannot be claimed after layout
-until the range is widened or the ring is drawn and extracted.
+4.8 fF. Its runs were made on an earlier ring (benches of commit 5d6fb89,
+schematic): doubling slowed the top band by 4 to 5% and the lowest band by
+less than 0.5%, the overlap grew a little, the limiter margin stayed at its
+lower bound of 60%, and the pump errors moved by less than 0.2 percentage
+points. On that sweep the top band first fell below 4.0 GHz at ss with 0.6
+fF (3.94 GHz). The rows ending in _wire2x in the table above are the
+doubled loads on the ring of this release, from RELEASE_RUN; the sweep to
+4.8 fF was not run again on it. An extracted ring on this kit runs at 0.45
+to 0.8 of its bare schematic, so the top band at ss cannot be claimed after
+layout until the range is widened or the ring is drawn and extracted.
 
 Corner crossings
 ----------------
@@ -624,46 +638,46 @@ Corner crossings
 The report Corner crossings (doc/crossings.rst) runs each block's shortest
 bench once at the combinations that the three corners leave out: slow and
 cold, fast and hot at the low supply, and the passives against the
-transistors. In its run (benches of commit 5d6fb89, schematic) the
-forced-level and limit benches had to be mended first. Two cases stay
-open. pump_each read 22.72% against 20% at ff with the passives at 1.2, and
-at ss with the passives at 0.8 the spur bench stopped, because its trim
-rule could not reach the ring's gain there. Both are on the list of open
+transistors. In its runs (schematic) the forced-level and limit benches had
+to be mended first. Two cases stay open. pump_each read 22.72% against 20%
+at ff with the passives at 1.2, because the pump current follows the bias
+leaf's conductance and V_mid. At ss with the passives at 0.8 the gain trim
+runs out: the spur bench then measures at the end code 7 and prints
+trim_clamped = 1 (-63.51 dBc), and in the model four targets fail
+calibration and the loop bandwidths miss. Both are on the list of open
 items.
 
 Layout of the logic
 -------------------
 
 The control logic goes through the kit's stock OpenROAD flow by one
-script, timed at the slow and fast library corners with a 5% derate and
-with the divider domain at 1 ns. Layout of the logic (doc/flow.rst)
-describes the flow and its settings. The rows flow_violations, flow_setup
-and flow_hold were not part of the CI run of commit d645358, because the
-flow was not built then.
+script, timed at the slow and fast library corners with a 5% derate, the
+reference domain at 4 ns and the divider domain at 1 ns. Layout of the
+logic (doc/flow.rst) describes the flow, its settings and its constraints.
+The figures come from the extracted layout (OpenRCX) in RELEASE_RUN.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-     - Run
-   * - routing and DRC violations
-     - not run yet
-     -
+   * - routing, DRC, antenna, slew, capacitance and fanout violations
+     - 0
    * - worst setup slack, slow and fast
-     - not run yet
-     -
+     - 0.0024 and 0.0729 ns (the ratio output port)
    * - worst hold slack, slow and fast
-     - not run yet
-     -
-   * - core area
-     - not run yet
-     -
+     - 0.0475 and 0.0186 ns
+   * - cells, and their area
+     - 5,870 cells (fill left out), 716.96 um2 on a 39.8 um square die
+
+The flow's own LVS (make lvs) fails as installed and was left out, and the
+platform's KLayout DRC deck was not run; the violations figure is the
+detailed router's own DRC report.
 
 .. figure:: plots/routed_logic.png
    :width: 60%
 
-   The routed control logic, from the flow's run.
+   The routed control logic, RELEASE_RUN (M1 to M7 and vias).
 
 Caveats
 -------
@@ -682,15 +696,15 @@ Caveats
   earlier ring, with 20 kicks for each node class in place of 7, showed
   the bench's figure for the ring stages reading about 12% low (Jitter
   budget, doc/notes/jitter-budget.md).
-- Ring mismatch is not covered. The loop bench draws threshold mismatch
-  only in the bias, PFD and pump leaves, as the model carries, and no bench
-  runs the ring with mismatch. On an earlier ring one seed ran about 30%
-  slow at ss, about two bands, which calibration could absorb but no run
-  shows (Ring 30% slow with seed 17's draws at ss,
-  doc/notes/loop-ring-mismatch.md).
-- The forced-level rows are measured without mismatch. The level buffer's
-  offset was about 0.85 mV sigma in scratch runs, so three sigma would
-  exceed forced_sink's 2.4 mV.
+- Ring mismatch is covered by the ring bench alone, with four seeds. The
+  loop bench draws threshold mismatch only in the bias, PFD and pump
+  leaves, as the model carries, so no closed-loop run has a ring with
+  mismatch.
+- Four seeds is a small sample. The ring bench's worst seed is not a
+  three-sigma figure, and forced_sink's two seeds are not either (the level
+  buffer's offset was 0.51 to 0.58 mV sigma over 16 seeds in scratch runs,
+  Level buffer offset too large for the sink row,
+  doc/notes/lpf-buffer-offset-units.md).
 - Resistors and capacitors are ideal parts scaled by the corner's spread,
   so no figure holds their parasitics or mismatch.
 
@@ -714,7 +728,8 @@ also holds the model bench's logs, and name the run::
     build/venv/bin/python doc/datasheet_rows.py RUN/build/signoff/sinter_tile/spec/values.csv \
         --run "the CI run of commit ABCDEF on a clean clone"
 
-Each plot comes from one command on the same run:
+Each plot comes from one command on the same run (``make datasheet RUN=DIR
+RUN_NAME="..."`` runs them all, with the generator):
 
 .. list-table::
    :header-rows: 1
@@ -730,6 +745,8 @@ Each plot comes from one command on the same run:
      - ``build/venv/bin/python doc/plots/plot_settling.py RUN/build/signoff/sinter_tile/spec/model/tt --run "..."``
    * - lock_transient_tt.png
      - ``build/venv/bin/python doc/plots/plot_lock_transient.py RUN/build/signoff/sinter_tile/spec/loop/tt --run "..."``
+   * - routed_logic.png
+     - ``klayout -zz -rd gds=RUN/build/signoff/sinter_tile/spec/flow/tt/flow/results/asap7/sinter_ctrl/base/6_final.gds -rd out=doc/plots/routed_logic.png -r flow/picture.py``
 
 Note that the ring and model benches copy their tt plots into
 doc/plots/ of the checkout they run in, so a ``signoff sim`` of either bench

@@ -97,8 +97,11 @@ Findings on the plan
      - model row jitter at every corner: the budget (model/jitter.py)
        takes each pump set's currents and reset overlap into the modulator's
        noise and prints jitter_ps, the worst set, and jitter_nominal_ps. The
-       row is missed (about 13 ps at tt, an estimate) because of the ring's
-       control-path noise, not the pumps (pending).
+       row was missed on the first cut (about 13 ps at tt, an estimate)
+       because of the ring's control-path noise, not the pumps; with the
+       control path at about 3.3 times its current it is met (10.53, 10.96
+       and 10.83 ps at tt, ss and ff, an estimate) and the 9 ps stretch row
+       is not (doc/notes/jitter-ring-control-noise.md).
    * - DR-9
      - A whole transistor loop needs 1.5 to 2.7 us simulated, 35 to 100
        minutes a corner, and the planned fallback compared the model with
@@ -169,8 +172,8 @@ the case stands on the pending list until that part and its test exist.
        transistors with the bias leaf.
      - see R3-3 and R3-4: the drift is cut from 17 to 38% to 6.3 to 8.4%,
        and the drift bench's row ring_room checks the room over every
-       calibration and moved temperature and supply (missed at ss by 1.2%,
-       pending).
+       calibration and moved temperature and supply (met at every corner,
+       see R3-4).
    * - 2
      - V_hi and V_lo made as a current through a resistor follow the
        resistor spread, so the two levels close up at ff and spread past
@@ -291,10 +294,12 @@ the plan or the design, and no requirement was eased.
        1/(R C) over the passive spread (doc/notes/ring-passive-spread.md).
      - drift bench row ring_room at every corner: the calibration's band
        choice at each of the four temperature and supply extremes, then the
-       locked vc at every other one. Met at tt and ff, missed at ss by
-       1.2% because the upper bands still drift more than band 3, on which
-       the offset's slope was balanced (pending). The logic bench's heating
-       case stays a listed miss with it.
+       locked vc at every other one. On the first cut it was met at tt and
+       ff and missed at ss by 1.2%; with less offset, more supply take-back
+       and a denser stack it is met at every corner (about 4.8% at ss with
+       0.8% taken off for the interpolation of the middle bands,
+       doc/notes/ring-band-drift.md), and the logic bench's heating case
+       passes.
    * - R3-5
      - The lock row could not tell an open loop, because the run started
        within 100 ppm and 5 ps of its balance.

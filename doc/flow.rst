@@ -27,7 +27,10 @@ flow/picture.py. The script empties the flow's stage folders in its work
 folder first, so every step runs again. It writes the flow's output to
 flow.log there and prints only its own progress and figures. It stops with a
 non-zero exit when a step fails, or when a report that it reads is missing,
-unreadable, or disagrees with the router's log.
+unreadable, or disagrees with the router's log. The one failure that it
+turns into a figure is a detailed placement that leaves cells unplaced (a
+core too small): it prints them as violations and prints no slack, so the
+slack rows are not measured and fail.
 
 The flow's ``make lvs`` is left out, because it fails as installed. The
 KLayout DRC deck of the platform (``make drc``) is not run either. The
@@ -158,10 +161,8 @@ check_setup and stops if any endpoint is left unconstrained.
 Figures
 -------
 
-From ``signoff sim signoff/sinter_tile.toml flow --corner tt``
-(2026-12-21), extracted layout, 5% derate. An earlier run of
-``build/venv/bin/python flow/run.py`` in build/flow/run with the same files
-gave the same figures to the last digit.
+From the release CI run (RELEASE_RUN, ``signoff run`` on a clean clone),
+extracted layout, 5% derate:
 
 .. list-table::
    :header-rows: 1
@@ -171,43 +172,56 @@ gave the same figures to the last digit.
      - Fast
      - Row
    * - setup slack (ns)
-     - 0.1657
-     - 0.5641
-     - flow_setup, at least 0: 0.1657
+     - 0.0024
+     - 0.0729
+     - flow_setup, at least 0: 0.0024
    * - hold slack (ns)
-     - 0.0439
-     - 0.0188
-     - flow_hold, at least 0: 0.0188
+     - 0.0475
+     - 0.0186
+     - flow_hold, at least 0: 0.0186
    * - router DRC, antenna, max slew, max capacitance, max fanout
      - 0, 0, 0, 0, 0
      -
      - flow_violations, at most 0: 0
 
-The worst setup path is the modulator's first accumulator in the divider
-domain (divider.frac to divider.modulator.acc1). The worst hold path, at the
-fast corner, is a register that feeds itself (sequencer.derived_delay). The
-layout holds 5,860 cells (fill and taps left out) with 714 um2 of cell area
-on a 39.8 um square die. The repair after the tree added 167 of them as hold
-buffers.
+The worst setup path is the ratio's output port: ratio[1] arrived 150.6 ps
+after the divider clock's edge at the pin against the 153 ps that its
+output delay leaves, in a ``signoff sim`` run of the same files
+(2026-12-21), so the budget of doc/notes/flow-ratio-output-timing.md is
+met with 2.4 ps to spare. The layout holds 5,870 cells (fill left out) with
+716.96 um2 of cell area on a 39.8 um square die. Of those, 331 are taps
+and end caps, 729 tie cells, 60 clock buffers and 144 hold buffers. 716 of
+the tie cells hold an unused asynchronous input of the 716 flip-flops (612
+set inputs, 104 reset inputs of flops that reset to 1), because the kit's
+only flop with an asynchronous input, DFFASRHQNx1, has both.
 
-The signoff run cost 45.6 CPU minutes (45.0 for the flow, 0.6 for the
-timing session) and 17.0 minutes of wall time on 4 threads, and the run in
-build/flow/run 40.0 CPU minutes and 14.8 minutes, both with other
-simulations sharing the machine. The detailed router takes 30 to 34 CPU
-minutes of each (doc/notes/flow-cpu-time.md). On a 2-core machine the script
-uses 2 threads.
+The bench cost 35.29 CPU minutes and 16.4 minutes of wall time in that run
+(4 threads, with other benches sharing the machine), most of it in the detailed
+router, whose first three passes reroute every net
+(doc/notes/flow-cpu-time.md). On a 2-core machine the script uses 2
+threads.
 
 The picture doc/plots/routed_logic.png shows M1 to M7 and the vias of the
-run in build/flow/run.
+layout of that run.
 
 Planted fault
 -------------
 
-tests/faults/flow_router_one_pass.patch caps the detailed router at its
-first pass (``-droute_end_iter 0``). The flow still finishes, and the
-router's report then lists the violations that the later passes would have
-cleared. In a copy of the project with the patch applied, ``signoff sim
-signoff/sinter_tile.toml flow --corner tt`` (2026-12-21) printed
-violations = 1236, so flow_violations was missed by its figure, while
-flow_setup (0.1639 ns) and flow_hold (0.0190 ns) were met. That run cost
-24.4 CPU minutes and 10.8 minutes of wall time.
+tests/faults/flow_floorplan_too_small.patch squeezes the core from 50% to
+84% utilisation, with the placement density raised from 0.62 to 0.98, as if
+to save area on the tile. Global placement still fits the cells, but once
+the clock tree's buffers are in, detailed placement cannot place them all,
+and the flow stops there. The script then prints the unplaced cells as its
+violations figure and no slack, so flow_violations is missed by its figure
+and flow_setup and flow_hold are not measured. In copies of the project
+with the patch applied, ``signoff sim signoff/sinter_tile.toml flow
+--corner tt`` (2026-12-21) printed violations = 18 on 4 threads and 14 on
+2 threads (a trial run of the script on 4 threads left 14), for 2.3 CPU
+minutes and 2 minutes of wall time.
+
+Two other slips were tried. At 85% utilisation global placement itself
+stops, with the cells, taps and ties over 100% of the core, which the
+script can only report as a failed run, not as a figure; at 75 to 83% the
+block placed and went on to route. The router capped at its first pass
+(``-droute_end_iter 0``) left 1123 violations, but that run cost 14.21 CPU
+minutes, six times as much, and CI has no room for it.

@@ -123,6 +123,22 @@ def placement_failure(logs):
     return None
 
 
+def placement_report(logs):
+    """The lines that the bench prints for a layout whose detailed placement failed, or None.
+
+    Unplaced cells are violations of the layout, so they are printed as the
+    violations figure. Nothing was routed or timed, so no slack is printed
+    and the slack rows are not measured, which fails them."""
+    failed = placement_failure(logs)
+    if failed is None:
+        return None
+    step, count = failed
+    return [f"flow: detailed placement failed in step {step}, so nothing was routed or timed, and no slack is "
+            f"printed",
+            f"placement_violations = {count}",
+            f"violations = {count}"]
+
+
 def summarise(figures, drc):
     """The bench's figures, in the order they are printed."""
     counts = figures["counts"]
@@ -229,18 +245,21 @@ def main(argv=None):
         start_cpu = child_cpu_seconds()
 
         # Run the flow from synthesis to the final report. Its make lvs is
-        # left out, because it fails as installed. Cells that could not be
-        # placed are printed as violations before the bench fails, since a
-        # floorplan too small stops the flow there.
+        # left out, because it fails as installed. A floorplan too small
+        # stops the flow at detailed placement: its unplaced cells are
+        # printed as the violations figure, with no slack, and any other
+        # failure of the flow fails the bench.
         try:
             run_make(work, log, threads)
         except FlowError:
-            failed = placement_failure(work / "logs" / STAGE)
-            if failed:
-                print(f"flow: detailed placement failed in step {failed[0]}, so nothing was routed or timed")
-                print(f"placement_violations = {failed[1]}")
-                print(f"violations = {failed[1]}")
-            raise
+            lines = placement_report(work / "logs" / STAGE)
+            if lines is None:
+                raise
+            for line in lines:
+                print(line)
+            print(f"cpu_min = {(child_cpu_seconds() - start_cpu) / 60:.2f}")
+            print(f"wall_min = {(time.monotonic() - start_wall) / 60:.2f}")
+            return 0
         flow_cpu = child_cpu_seconds() - start_cpu
         print(f"flow: routed and extracted, {flow_cpu / 60:.2f} CPU-minutes", flush=True)
 

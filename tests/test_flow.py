@@ -142,3 +142,19 @@ def test_placement_failure_names_its_step(tmp_path):
     assert flow.placement_failure(tmp_path) is None
     (tmp_path / "4_1_cts.log").write_text((CASES / "placement_failed.log").read_text())
     assert flow.placement_failure(tmp_path) == ("4_1_cts", 3)
+
+
+def test_placement_report_prints_unplaced_cells_as_violations_and_no_slack(tmp_path):
+    (tmp_path / "3_5_place_dp.log").write_text((CASES / "placement_clean.log").read_text())
+    assert flow.placement_report(tmp_path) is None
+    (tmp_path / "4_1_cts.log").write_text((CASES / "placement_failed.log").read_text())
+    lines = flow.placement_report(tmp_path)
+    assert "violations = 3" in lines and "placement_violations = 3" in lines
+    assert not any("slack" in line and "=" in line for line in lines)
+    assert "4_1_cts" in lines[0]
+
+
+def test_placement_report_with_a_miscounted_log_fails(tmp_path):
+    (tmp_path / "4_1_cts.log").write_text((CASES / "placement_miscounted.log").read_text())
+    with pytest.raises(flow.FlowError):
+        flow.placement_report(tmp_path)

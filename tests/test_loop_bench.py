@@ -408,6 +408,40 @@ def test_nominal_start_runs_the_deck_on_the_netlist_without_mismatch(monkeypatch
         loop.nominal_start(env, tmp_path / "other.spice", deck, runs)
 
 
+class _Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("start_fails", [False, True])
+def test_align_run_takes_the_fallback_shunt_only_when_the_start_fails(monkeypatch, tmp_path, start_fails):
+    decks, starts = [], []
+
+    def fake_whole_deck(*arguments, nodeset="", options=loop.TRANSISTOR_OPTIONS):
+        decks.append(options)
+        return f"deck with {options}"
+
+    def fake_nominal_start(env, netlist, text, runs):
+        starts.append(text)
+        if start_fails and len(starts) == 1:
+            raise loop.spice.SimulationError("no operating point", 1.0)
+        return ".nodeset v(vdd)=0.665"
+
+    def fake_simulate(env, name, text, stop, data_name, nodes, runs):
+        raise _Stop(text)
+
+    monkeypatch.setattr(loop, "whole_deck", fake_whole_deck)
+    monkeypatch.setattr(loop, "nominal_start", fake_nominal_start)
+    monkeypatch.setattr(loop, "simulate", fake_simulate)
+    settle = {"first": 1e-9}
+    with pytest.raises(_Stop) as stopped:
+        loop.align_run({}, {"f_ref": 250e6}, tmp_path / "cells.spice", 4, settle, 0.4, 3, loop.Runs())
+    expected = loop.FALLBACK_OPTIONS if start_fails else loop.TRANSISTOR_OPTIONS
+    assert str(stopped.value) == f"deck with {expected}"
+    assert len(starts) == (2 if start_fails else 1)
+    assert "rshunt=1e8" in loop.FALLBACK_OPTIONS and "rshunt=1e10" not in loop.FALLBACK_OPTIONS
+    assert loop.FALLBACK_OPTIONS.replace("rshunt=1e8", "rshunt=1e10") == loop.TRANSISTOR_OPTIONS
+
+
 # Codes from the logic's calibration
 
 @pytest.mark.parametrize("band, trim", [(5, 4), (3, 6), (6, 1)])

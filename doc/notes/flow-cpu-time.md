@@ -33,8 +33,11 @@ the flow gives global routing no such option. The detailed router's first
 two passes reroute every net and take about 11 to 12 CPU minutes each, so
 the bench cannot reach 6 CPU minutes with this flow and this RTL.
 
-In CI the bench runs once and again under its planted fault. The signoff
-runs of 2026-12-21 cost 45.6 CPU minutes (bench, 17.0 minutes of wall time)
-and 24.4 (fault, 10.8 minutes), about 70 together against the 20 that CI
-has left. The fault caps the router at its first pass, so it costs about
-half a bench run.
+In CI the bench runs once and again under its planted fault. In the CI
+run of the release's first commit the bench cost 35.29 CPU minutes (16.4
+minutes of wall time), and its fault, which then capped the router at its
+first pass, about 14 (14.21 in a `signoff sim` run of the patched copy).
+The fault is now a core too small for detailed placement, which stops the
+flow before routing and costs 2.3 CPU minutes. One more try gave nothing:
+the flow on one thread took 7.8 CPU minutes for the router's first pass
+against 7.3 on four, and 2.5 for global routing against 2.4.

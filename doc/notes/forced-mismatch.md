@@ -18,3 +18,7 @@ fit three sigmas at ss the offset must fall below about 0.66 mV sigma.
 Runs: `signoff sim signoff/sinter_tile.toml forced --corner tt` (also ss
 and ff), with seeds 1 and 2 and before that 1 to 3, and the scratch run at
 ss, schematic (not kept).
+
+The fix came later: the level buffer is now three copies of its input stage
+(see "Level buffer offset too large for the sink row"), and the sink error
+is 0.635, 0.864 and 0.852 mV at tt, ss and ff with the same seeds.

@@ -82,7 +82,11 @@ and does not fall with the path's scale. The split raised the white part by
 about 4% over the unsplit path (57.4 against 55.3 nV/rtHz at tt). The 9 ps
 stretch row is still missed. A path at 4.4 times the first cut gave 9.56 ps
 at tt, but the model bench's ring deck of band 1 at ff stopped with a time
-step too small on the reference pad, so it was not kept.
+step too small on the reference pad, so it was not kept. Operating points
+that failed on the same node were later traced to the default solver (see
+"Operating points that went to NaN with the default solver"). Whether this
+failure was one of them was not checked; that path was not tried again,
+and it would be the next attempt at the 9 ps stretch row.
 
 Runs: model, ring and drift benches, schematic, `signoff sim` into
 /tmp/ring19/runs (x2_*, r1_*, r2_*, r3_*) and /tmp/ring19/final2 (the leaf

@@ -66,7 +66,7 @@ devices split into units for matching").
 | First cut: room_pct | 1.38 | -1.19 | 1.37 |
 | Attempt 2: room_pct | 6.32 | 4.89 | 6.26 |
 | Attempt 3, before the split: room_pct | 6.43 | 3.63 | 5.92 |
-| Attempt 3, as left: room_pct | 5.46 | 4.91 | 5.91 |
+| Attempt 3, as left: room_pct, 0.7% off for the interpolation | 5.46 | 4.91 | 5.91 |
 | As left: least room at calibration | 9.05 | 7.48 | 8.76 |
 | As left: largest drift (band 0 at 0.2 V) | 7.95 | 6.14 | 8.92 |
 
@@ -79,8 +79,15 @@ and at tt one at 2.055 GHz in band 1, calibrated at 125 C and 0.735 V and
 moved to -40 C. band_low_hot at ff is 1.777 GHz and band_high_cold at ss
 4.647 GHz.
 
-EVERYBAND
+The bench interpolates the drift of the middle bands between the end
+bands. A run with every band measured at ss on the leaf as left
+(`drift.py --every-band`, 3.6 CPU minutes) found the interpolation off by
+0.779% at most, more than the 0.7% that the bench took off the room, so
+BAND_BOUND_PCT is now 0.8%. That run's room with every band measured, less
+its own 0.779%, was 4.70% (worst case 2.145 GHz in band 3, calibrated at
+125 C and 0.735 V and moved to -40 C), against 4.91% from the interpolation
+less 0.7%.
 
 Runs: drift bench, schematic, `signoff sim` into /tmp/ring19/runs (r1_*,
-r2_*) and /tmp/ring19/final2, and the every-band runs in
-/tmp/ring19/final2/every_ss and every_ff, not kept.
+r2_*) and /tmp/ring19/final2, and the every-band run of 2026-12-21 at ss on
+the leaf as left, not kept.

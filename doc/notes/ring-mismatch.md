@@ -26,3 +26,7 @@ Nclamp and Nvic need arrays of m units, as the pump and the level buffer have.
 Runs: `signoff sim signoff/sinter_tile.toml ring --corner tt` (also ss and
 ff), schematic, ring netlist md5 1f168aeb, and scratch runs of the seed
 windows for the table (not kept).
+
+The fix came with the redesigned ring: every wide device of its control path
+is an array of small units (see "Ring: wide control devices split into units
+for matching"), and the ring bench meets every band row under seeds 1 to 4.
