@@ -85,7 +85,7 @@ temperature and supply at fixed codes.
 Eight bands cover the range. Band code band[2:0] drives a thermometer bank
 of seven switched capacitors on the ring's stage nodes, decoded inside the
 ring leaf, and neighbouring bands are 1.179 to 1.183 apart at 0.35 V at tt
-(ring bench in RELEASE_RUN, schematic). In each band the frequency rises
+(ring bench in the CI run of commit 6d3576c, schematic). In each band the frequency rises
 with vctrl over the control range of 0.2 to 0.5 V. The pump trim trim[2:0] sets the loop gain, which
 the gain calibration chooses.
 
@@ -96,7 +96,7 @@ Before the loop closes the logic finds the band and trim with the loop
 open. The detector is held off and a force switch holds vx at one of three
 levels from a resistor ladder in the bias leaf, V_lo, V_mid and V_hi. They
 are ratios of the supply, 0.220, 0.350 and 0.480 V at tt (spur bench in
-RELEASE_RUN, schematic). A buffered level selector
+the CI run of commit 6d3576c, schematic). A buffered level selector
 inside the filter leaf feeds the switch, so calibration runs on the IP
 alone. The logic counts the divider output against the reference at each
 level to choose the band, and counts twice more at V_mid, once with the
@@ -489,7 +489,7 @@ the loop stays open. Start a new calibration with start.
 Timing of the sequences
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from the logic bench (benches/logic.py) in RELEASE_RUN.
+These figures come from the logic bench (benches/logic.py) in the CI run of commit 6d3576c.
 The bench runs the RTL in the model on band tables shaped like the ring
 bench's tt, ss and ff curves (tests/cases/band_table_*.txt), so they are
 model figures.
@@ -532,8 +532,8 @@ Reading the table
 - power is the analog blocks simulated on the schematic with the ring near
   4.0 GHz, plus the logic estimated from the synthesised netlist (cell
   counts and stated energies for each flop and toggle), which is not
-  simulated. In RELEASE_RUN the analog part was POWER_ANALOG mW and the
-  logic estimate POWER_LOGIC mW.
+  simulated. In the CI run of commit 6d3576c the analog part was 0.756 mW and the
+  logic estimate 0.427 mW.
 - The loop rows come from the loop bench, which splits the closed loop in
   two parts, as the specification allows. The settling run has a
   behavioural ring and divider fitted at that corner, with the PFD, pumps,
@@ -588,7 +588,7 @@ ring's control path, doc/notes/jitter-ring-control-noise.md).
 
    Phase noise by source at 3.2 GHz (N = 12.8), tt. An estimate from
    schematic sensitivities and device noise through the model's loop, from
-   the model bench in RELEASE_RUN.
+   the model bench in the CI run of commit 6d3576c.
 
 Plots
 -----
@@ -597,20 +597,20 @@ Plots
    :width: 90%
 
    Ring tuning curves, every band, tt, schematic (ring bench with its bias
-   leaf, output buffer and divider cell, RELEASE_RUN).
+   leaf, output buffer and divider cell, the CI run of commit 6d3576c).
 
 .. figure:: plots/settling_tt.png
    :width: 80%
 
    The slowest DVFS step of each direction at tt, in the model. The model
-   bench's step runs of RELEASE_RUN were run again by
+   bench's step runs of the CI run of commit 6d3576c were run again by
    doc/plots/plot_settling.py, which checks that each gives the bench's own
    settling time.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 100%
 
-   The loop bench at tt, RELEASE_RUN. The settling run (PFD,
+   The loop bench at tt, the CI run of commit 6d3576c. The settling run (PFD,
    pumps, filter and bias on transistors, behavioural ring and divider)
    and the answer of the whole transistor deck to a 1% reference step
    against the model's.
@@ -627,7 +627,7 @@ less than 0.5%, the overlap grew a little, the limiter margin stayed at its
 lower bound of 60%, and the pump errors moved by less than 0.2 percentage
 points. On that sweep the top band first fell below 4.0 GHz at ss with 0.6
 fF (3.94 GHz). The rows ending in _wire2x in the table above are the
-doubled loads on the ring of this release, from RELEASE_RUN; the sweep to
+doubled loads on the ring of this release, from the CI run of commit 6d3576c; the sweep to
 4.8 fF was not run again on it. An extracted ring on this kit runs at 0.45
 to 0.8 of its bare schematic, so the top band at ss cannot be claimed after
 layout until the range is widened or the ring is drawn and extracted.
@@ -654,7 +654,7 @@ The control logic goes through the kit's stock OpenROAD flow by one
 script, timed at the slow and fast library corners with a 5% derate, the
 reference domain at 4 ns and the divider domain at 1 ns. Layout of the
 logic (doc/flow.rst) describes the flow, its settings and its constraints.
-The figures come from the extracted layout (OpenRCX) in RELEASE_RUN.
+The figures come from the extracted layout (OpenRCX) in the CI run of commit 6d3576c.
 
 .. list-table::
    :header-rows: 1
@@ -677,7 +677,7 @@ detailed router's own DRC report.
 .. figure:: plots/routed_logic.png
    :width: 60%
 
-   The routed control logic, RELEASE_RUN (M1 to M7 and vias).
+   The routed control logic, the CI run of commit 6d3576c (M1 to M7 and vias).
 
 Caveats
 -------

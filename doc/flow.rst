@@ -161,7 +161,7 @@ check_setup and stops if any endpoint is left unconstrained.
 Figures
 -------
 
-From the release CI run (RELEASE_RUN, ``signoff run`` on a clean clone),
+From the CI run of commit 6d3576c (``signoff run`` on a clean clone),
 extracted layout, 5% derate:
 
 .. list-table::

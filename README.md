@@ -39,13 +39,34 @@ block has a layout or an extraction. "Model" means the real-number model
 with its parameters fitted to block simulations that the bench runs at the
 same corner. The logic's layout figures come from its extracted layout.
 
-RELEASE_VERDICT_PARAGRAPH
+The CI run of commit 6d3576c (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-21) ended SIGNOFF OPEN: every row of the specification is met
+except agreement at ss (22.04% against 20%, the model against the
+transistor loop on a 1% reference step), which stands on signoff/pending
+with its cause not found (doc/notes/loop-agreement-ss.md). The planted
+faults were caught 4 of 4. The stretch row jitter_stretch (9 ps) is missed
+at every corner and gates nothing. Three open items of the project's own,
+the ring's compression at ff hot and two corner crossings, are on the
+pending list as well.
 
 A few figures of that run (every row, with its run, is in the datasheet):
 
 | Row (limit) | tt | ss | ff | Source |
 |---|---|---|---|---|
-README_ROWS
+| band_low, band_high, band_overlap: worst of no mismatch and seeds 1 to 4 (at most 2.0 GHz, at least 4.0 GHz, at least 5%) | 1.340, 5.493 GHz, 20.29% | 1.024, 4.338 GHz, 13.81% | 1.893, 7.134 GHz, 25.59% | ring; schematic |
+| ring_room: room left after drift over temperature and supply (project row, at least 0) | 5.36% | 4.81% | 5.81% | drift; schematic |
+| pump_net, pump_each: worst of 32 seeds (at most 40%, 20%) | 18.42%, 9.63% | 20.97%, 11.88% | 27.87%, 18.94% | pump; schematic |
+| forced_sink: worst of no mismatch and seeds 1 and 2 (at most 2.4 mV) | 0.635 mV | 0.864 mV | 0.852 mV | forced; schematic |
+| bw_low, bw_high (at least 3 MHz, at most 6 MHz) | 3.665, 5.396 MHz | 3.235, 5.579 MHz | 3.668, 4.758 MHz | model |
+| phase_margin (at least 50 degrees) | 58.58 | 52.58 | 57.78 | model |
+| settle: 2.0 to 4.0 GHz either way, to 100 ppm (at most 2 us) | 0.810 us | 1.574 us | 0.874 us | model |
+| jitter: 1 kHz to 100 MHz at 3.2 GHz (at most 12 ps; stretch 9 ps) | 10.53 ps | 10.96 ps | 10.83 ps | model; an estimate from sensitivities and device noise |
+| ref_spur: integer mode (at most -35 dBc) | -76.51 dBc | -76.36 dBc | -65.37 dBc | spur; schematic |
+| power at 4.0 GHz (at most 45 mW) | 1.183 mW | | | power; analog 0.756 mW schematic, logic 0.427 mW estimated |
+| lock: locked error at 3.2 GHz (at most 100 ppm) | 38.72 ppm | 27.22 ppm | 12.73 ppm | loop, settling run |
+| agreement: model against transistors on a 1% step (at most 20%) | 6.59% | 22.04%, missed | 6.89% | loop, whole transistor deck |
+| flow_violations, flow_setup, flow_hold (0, at least 0, at least 0) | 0, 0.0024 ns, 0.0186 ns | | | flow; extracted layout |
+| logic_bench, logic_cases, logic_reset (failures 0, at least 6 cases, x outputs 0) | 0, 30, 0 | | | logic |
 
 Figures not met, and anything not built, are listed in signoff/pending,
 which CI prints. Design failures met on the way, with their causes and
@@ -71,12 +92,30 @@ again on the ring of this release.
 
 ### CPU time
 
-CPU minutes of each bench in RELEASE_RUN, as the benches print them
+CPU minutes of each bench in the CI run of commit 6d3576c, as the benches print them
 (ngspice, Icarus, OpenROAD and the scripts):
 
-CPU_TABLE
+| Bench | tt | ss | ff | In CI |
+|---|---|---|---|---|
+| ring (and again with cwire = 0.3 fF) | 2.09 (1.45) | 2.24 (1.35) | 2.39 (1.51) | 11.03 |
+| drift | 2.43 | 2.69 | 2.58 | 7.70 |
+| limit (and again with cwire = 0.3 fF) | 1.54 (1.57) | 1.46 (1.61) | 1.54 (1.85) | 9.57 |
+| pump (and again with cwire = 0.3 fF) | 0.76 (0.90) | 0.72 (0.97) | 0.82 (1.13) | 5.30 |
+| forced | 1.78 | 1.54 | 1.68 | 5.00 |
+| spur | 0.44 | 0.48 | 0.57 | 1.49 |
+| power | 0.54 | | | 0.54 |
+| model | 3.50 | 3.71 | 4.02 | 11.23 |
+| loop | 22.72 | 20.62 | 26.32 | 69.66 |
+| logic (model runs in Icarus) | 1.78 | | | 1.78 |
+| flow (OpenROAD, 4 threads) | 31.59 | | | 31.59 |
 
-CPU_PARAGRAPH
+The benches add up to about 155 CPU minutes. The planted faults rerun the
+logic bench, the model bench at tt, the pump bench at tt and the flow up to
+its failed placement (183 s of wall time), and the tests, synthesis and
+builds take the rest. The whole CI run took 166.0 CPU minutes (`/usr/bin/time`
+over `.ci/run`: 9768.2 s user and 193.2 s system) and 27.5 minutes of wall
+time on 8 cores, against the project's limit of 200 CPU minutes. The pump
+bench's figures are the sums of the runs that it lists.
 
 ## Getting started
 

@@ -34,3 +34,28 @@ commit 5d6fb89 gives step_error_pct = 18.50% at ss (phase 15.29%, vx
 18.50%), within the 20% row. The row is met, but the transistor loop
 still answers more strongly than the model at ss, and the cause above was
 not found.
+
+With the ring of the release (band 6 and trim 1 at ss) the CI run of commit
+43110ad gives step_error_pct = 22.04% at ss (vx; phase 17.05%), 6.59% at tt
+and 6.89% at ff, so the row is missed at ss again. The twin's lag rose to
++285.2 ps and came back to +267.0 ps, against the model's +317.5 and
++303.4 ps, and its vx ended at +0.813 mV against +0.634 mV: the same
+stronger answer as before.
+
+The ss decks of that run took rshunt 1e8 (doc/notes/loop-whole-deck-shunt.md),
+so the shunt was checked as a cause, in copies of that commit:
+
+| Run | step_error_pct | phase | vx |
+|---|---|---|---|
+| ss, rshunt 1e8 (the CI run) | 22.04% | 17.05% | 22.04% |
+| ss, rshunt 1e9 | 22.43% | 17.86% | 22.43% |
+| tt, rshunt 1e10 (the CI run) | 6.59% | 4.99% | 6.59% |
+| tt, rshunt 1e8 | 5.95% | 4.60% | 5.95% |
+
+The shunt moves the figure by less than a point, so it is not the cause.
+The cause is still not found. The next step is the one named above: a bench
+that measures the charge of each pump event against the detector's pulse
+width at ss, so that the model can carry it.
+
+Runs: `signoff sim signoff/sinter_tile.toml loop --corner ss` (and tt) in
+copies of commit 43110ad with the shunt changed, 2026-12-21 (not kept).
