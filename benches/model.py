@@ -886,17 +886,18 @@ ISF_MARGIN = 0.1
 ISF_OPTIONS = "method=gear chgtol=1e-16 rshunt=1e10"
 
 # Noise at held points of the cycle. The noise decks keep the default
-# solver, because KLU breaks .noise. With the default solver the operating
-# point of some held points went to NaN at ff (gmin and source stepping
-# failed, "trouble with node ref"), for about half of the vctrl values
-# tried 0.1 mV apart, and with KLU it solved every one, so each held point
-# first solves its operating point by KLU, and the noise deck starts from
-# that solution's node voltages (doc/notes/sparse-solver-operating-points.md). An operating point can't run the bias
+# solver, because KLU breaks .noise. An operating point can't run the bias
 # leaf's switched capacitor, so a resistor from its node a to ground
 # stands in for it, sized so that icp matches the leaf's orbit. Every
 # .noise solves its own operating point, and started from another held
 # point's nodesets it fell back on gmin stepping, ten times the cost, so
-# each held point is its own deck with nodesets from the transient.
+# each held point is its own deck. With the default solver the operating
+# point of some held points went to NaN at ff (gmin and source stepping
+# failed, "trouble with node ref"), for about half of the vctrl values
+# tried 0.1 mV apart, and with KLU it solved every one, so each held point
+# first solves its operating point by KLU from the transient's node
+# voltages, and the noise deck starts from that solution
+# (doc/notes/sparse-solver-operating-points.md).
 NOISE_PHASES = 8
 NOISE_OPTIONS = "rshunt=1e10"
 SWITCHED_TRIAL = 50e3

@@ -472,12 +472,6 @@ def trim_place(kvco_per_volt, r1):
     return 3.5 - math.log(gain / GAIN_TARGET) / math.log(TRIM_STEP)
 
 
-def gain_trim(kvco_per_volt, r1):
-    """The trim code that the gain calibration picks for I_CPM R1 K_VCO/f at trim 3, or None outside its reach."""
-    place = trim_place(kvco_per_volt, r1)
-    return int(math.floor(place)) if 0 <= place < 8 else None
-
-
 def clamped_trim(kvco_per_volt, r1):
     """The calibration's code, its place, and whether the place lies beyond the range, where the nearer end code is
     given."""
@@ -485,6 +479,12 @@ def clamped_trim(kvco_per_volt, r1):
     if 0 <= place < 8:
         return int(math.floor(place)), place, False
     return (0 if place < 0 else 7), place, True
+
+
+def gain_trim(kvco_per_volt, r1):
+    """The trim code that the gain calibration picks for I_CPM R1 K_VCO/f at trim 3, or None outside its reach."""
+    trim, _, clamped = clamped_trim(kvco_per_volt, r1)
+    return None if clamped else trim
 
 
 def ring_pair(env, text, extra, bias_start, band, levels, target, runs, name, nodesets=""):
