@@ -16,13 +16,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import signals, spice  # noqa: E402
+from model import modulator  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "sinter_tile.limits.toml"
 DIVIDER = ROOT / "spice" / "divider.sp"
 LEAVES = [ROOT / "build" / "netlist" / "div23_tspc.spice", ROOT / "build" / "netlist" / "div23.spice"]
 KITCELLS = ROOT / "build" / "netlist" / "kitcells.spice"
 RATIO_MAP = ROOT / "rtl" / "ratio_map.sv"
-MASH = ROOT / "rtl" / "mash111.sv"
 FOLDER = ROOT / "build" / "divider_check"
 BUFFER = "BUFx2_ASAP7_75t_L"
 BITS = ("r0", "r1", "r2", "r3", "e3", "e4")
@@ -75,32 +75,6 @@ module ratio_player (
   assign ratio = ratios[index];
 
   ratio_map map (.ratio(ratio), .r(r), .e3(e3), .e4(e4));
-
-endmodule
-"""
-
-MASH_BENCH = """\
-`timescale 1ps / 1ps
-
-module mash_sequence;
-
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b1;
-  logic [4:0] ratio;
-
-  mash111 modulator (.clk(clk), .rst_n(rst_n), .int_part(5'd${int_part}),
-                     .frac(16'd${frac}), .ratio(ratio));
-
-  initial begin
-    #1 rst_n = 1'b0;
-    #1 rst_n = 1'b1;
-    repeat (${count}) begin
-      #10 clk = 1'b1;
-      #1 $$display("ratio %0d", ratio);
-      #9 clk = 1'b0;
-    end
-    $$finish;
-  end
 
 endmodule
 """
@@ -205,37 +179,10 @@ def inputs(name):
 
 def mash_ratios(folder, int_part, frac, count):
     """The modulator's first count ratios after reset, from an Icarus run of the RTL."""
-    folder.mkdir(parents=True, exist_ok=True)
-    source = folder / "mash_sequence.sv"
-    source.write_text(string.Template(MASH_BENCH).substitute(int_part=int_part, frac=frac, count=count))
-    program = folder / "mash_sequence.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(source), str(MASH)],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed on the modulator: {compile_run.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
-    if run.returncode != 0:
-        raise BenchError(f"vvp failed on the modulator: {run.stderr.strip()}")
-    ratios = parse_ratios(run.stdout)
-    if len(ratios) != count:
-        raise BenchError(f"the modulator printed {len(ratios)} ratios, {count} expected")
-    return ratios
-
-
-def parse_ratios(text):
-    """Ratios from the lines 'ratio N' of the modulator run, each 4 to 31."""
-    ratios = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "ratio":
-            continue
-        if len(words) != 2 or not words[1].isdigit():
-            raise BenchError(f"unreadable modulator line: {line!r}")
-        ratio = int(words[1])
-        if not 4 <= ratio <= 31:
-            raise BenchError(f"modulator ratio {ratio} is outside 4 to 31")
-        ratios.append(ratio)
-    return ratios
+    try:
+        return modulator.rtl_ratios(folder, int_part, frac, count)
+    except modulator.ModulatorError as error:
+        raise BenchError(str(error)) from None
 
 
 def sequences(folder, full=False):

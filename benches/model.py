@@ -20,7 +20,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import pump as pump_bench  # noqa: E402
 import ring as ring_bench  # noqa: E402
 from measure import mismatch, signals, spice  # noqa: E402
-from model import fit, jitter, linear_loop, sim, spur  # noqa: E402
+from model import fit, jitter, linear_loop, modulator, sim, spur  # noqa: E402
 
 KITCELLS = ROOT / "build" / "netlist" / "kitcells.spice"
 DIVIDER = ROOT / "spice" / "divider.sp"
@@ -841,7 +841,22 @@ def settle_runs(model_runs, sets, calibrated):
     return results, missing, left_out
 
 
-def spur_cases(sets, calibrated):
+def rtl_pattern(env, ratio):
+    """The ratios of the modulator's RTL at N = ratio from an Icarus run, over its warm-up and one whole
+    period, and their mean."""
+    integer = int(ratio)
+    fraction = round((ratio - integer) * (1 << modulator.FRACTION_BITS))
+    folder = Path(env["SIGNOFF_DIR"]) / "modulator" / f"n{integer}_{fraction}"
+    ratios, mean = modulator.rtl_pattern(folder, integer, fraction)
+    print(f"  modulator RTL in Icarus at {integer} + {fraction}/65536: {len(ratios)} ratios from reset, "
+          f"{ratios[modulator.WARM_CYCLES:].min()} to {ratios[modulator.WARM_CYCLES:].max()} over the "
+          f"{len(ratios) - modulator.WARM_CYCLES} cycles analysed, mean {mean:.6f}", flush=True)
+    return ratios, mean
+
+
+def spur_cases(sets, calibrated, pattern):
+    """Largest fractional spur of every pump set's loop, driven by the RTL's ratios at N = SPUR_RATIO."""
+    ratios, mean = pattern
     cases, missing = [], []
     for label, params in sets.items():
         result = calibrated[label].get(SPUR_RATIO)
@@ -858,8 +873,7 @@ def spur_cases(sets, calibrated):
         loop = dict(params["filter"], kvco_per_volt=fit.kvco_per_volt(params["ring"], band, vc),
                     reset_s=params["pfd_reset_s"],
                     **{key: pump_at(params, key, vc) * scale for key in fit.PUMP_KEYS})
-        integer = int(SPUR_RATIO)
-        level, offset = spur.fractional_spur(loop, params["f_ref"], integer, round((SPUR_RATIO - integer) * 65536))
+        level, offset = spur.fractional_spur(loop, params["f_ref"], ratios, mean, modulator.WARM_CYCLES)
         text = f"{label}, band {band}, trim {trim}, vc {vc:.3f} V"
         print(f"  {text}: largest line {level:.1f} dBc at {offset / 1e3:.1f} kHz", flush=True)
         cases.append((label, text, level))
@@ -1339,8 +1353,10 @@ def pump_noise_input(pumps, trim, duty):
     return states
 
 
-def jitter_budget(env, text, bias, sets, calibrated, runs):
-    """Jitter of every pump set at N = 12.8, by source; an estimate, printed as such."""
+def jitter_budget(env, text, bias, sets, calibrated, runs, pattern):
+    """Jitter of every pump set at N = 12.8, by source; an estimate, printed as such.
+
+    The modulator's share comes from the RTL's ratios at N = 12.8 (pattern)."""
     cases, missing = jitter_cases(sets, calibrated)
     if missing:
         return None, missing
@@ -1375,15 +1391,14 @@ def jitter_budget(env, text, bias, sets, calibrated, runs):
 
     # Every pump set through its own loop
     results, shaped_sets = {}, {}
-    integer = int(JITTER_RATIO)
-    ratios, mean = jitter.modulator_ratios(integer, round((JITTER_RATIO - integer) * 65536))
+    ratios, mean = pattern
     for label, case in cases.items():
         sources = measured[(case["band"], round(case["vc"], 6))]
         carrier = case["target"]
         phase = jitter.modulator_sequence(case["loop"], case["f_ref"], ratios, mean)
-        lines = jitter.modulator_lines(phase[spur.WARM_CYCLES:], case["f_ref"])
+        lines = jitter.modulator_lines(phase[modulator.WARM_CYCLES:], case["f_ref"])
         up, down, lag = jitter.detector_duty(phase, ratios, mean, case["f_ref"], case["loop"]["reset_s"],
-                                             spur.WARM_CYCLES)
+                                             modulator.WARM_CYCLES)
         print(f"  {label}, band {case['band']}, trim {case['trim']}, vc {case['vc']:.4f} V: mean lag "
               f"{lag * 1e12:+.2f} ps, up sources on {up * 100:.2f}% and down sources {down * 100:.2f}% of the "
               f"period", flush=True)
@@ -1569,16 +1584,22 @@ def main(argv=None):
         settles, unsettled, left_out = settle_runs(model_runs, sets, calibrated)
         model_runs.report("dvfs_step")
 
+    # The modulator's own ratios, from its RTL in Icarus
+    with runs.part("modulator"):
+        print("modulator ratios for the spur and the jitter budget, from the RTL", flush=True)
+        patterns = {ratio: rtl_pattern(env, ratio) for ratio in sorted({SPUR_RATIO, JITTER_RATIO})}
+
     # Fractional spur at 3.2 GHz
     with runs.part("spur"):
-        print(f"fractional spur at N = {SPUR_RATIO}, one whole modulator period at the reference rate", flush=True)
-        spurs, spurless = spur_cases(sets, calibrated)
+        print(f"fractional spur at N = {SPUR_RATIO}, one whole period of the RTL modulator's pattern at the "
+              f"reference rate", flush=True)
+        spurs, spurless = spur_cases(sets, calibrated, patterns[SPUR_RATIO])
 
     # Jitter at 3.2 GHz, an estimate from sensitivities and device noise
     with runs.part("jitter budget"):
         print(f"jitter budget at N = {JITTER_RATIO}: ring impulse sensitivity from kicks, device noise from "
               f".noise at held points, shaped by each pump set's loop", flush=True)
-        budget, jitterless = jitter_budget(env, text, bias, sets, calibrated, runs)
+        budget, jitterless = jitter_budget(env, text, bias, sets, calibrated, runs, patterns[JITTER_RATIO])
         if budget:
             print(f"  plot: {plot_jitter(env, *budget)}", flush=True)
 

@@ -479,14 +479,6 @@ def band_power(frequencies, power, band=BAND_HZ):
     return float(np.sum(np.asarray(power, dtype=float)[inside]))
 
 
-def modulator_ratios(integer, fraction, bits=spur.FRACTION_BITS, warm=spur.WARM_CYCLES):
-    """Divider ratios from reset and their mean. The ratios after warm span one whole
-    period of the modulator's pattern, which repeats every 2^(bits + 1) cycles for an
-    odd fraction word."""
-    span = 1 << (bits + 1)
-    return integer + spur.mash111(warm + span, fraction, bits), integer + fraction / (1 << bits)
-
-
 def modulator_sequence(loop, reference_hz, ratios, mean):
     """Output phase (cycles) at the reference edges of the loop driven by the ratios."""
     return spur.phase_sequence(ratios, loop, reference_hz, mean)

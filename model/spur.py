@@ -3,32 +3,9 @@
 import numpy as np
 from scipy.linalg import expm
 
-FRACTION_BITS = 16
-WARM_CYCLES = 8000
-
 
 class SpurError(ValueError):
     pass
-
-
-def mash111(count, fraction, bits=FRACTION_BITS):
-    """Ratio offsets of a MASH 1-1-1 for a constant fraction word, from reset."""
-    size = 1 << bits
-    if not 0 <= fraction < size:
-        raise SpurError(f"fraction word {fraction} is outside 0 to {size - 1}")
-    first = second = third = 0
-    carry2_last = carry3_last = carry3_before = 0
-    out = np.empty(count, dtype=int)
-    for index in range(count):
-        first += fraction
-        carry1, first = first >> bits, first & (size - 1)
-        second += first
-        carry2, second = second >> bits, second & (size - 1)
-        third += second
-        carry3, third = third >> bits, third & (size - 1)
-        out[index] = carry1 + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_before
-        carry2_last, carry3_before, carry3_last = carry2, carry3_last, carry3
-    return out
 
 
 def phase_sequence(ratios, loop, reference_hz, mean_ratio=None):
@@ -110,16 +87,16 @@ def largest_spur(phase, skip_bins=1):
     return float(20 * np.log10(spectrum[bin_index])), bin_index
 
 
-def fractional_spur(loop, reference_hz, integer, fraction, bits=FRACTION_BITS, warm=WARM_CYCLES):
-    """Largest fractional spur (dBc) and its offset (Hz) with a MASH 1-1-1 at integer + fraction.
+def fractional_spur(loop, reference_hz, ratios, mean, warm):
+    """Largest fractional spur (dBc) and its offset (Hz) of the loop driven by a modulator's ratios.
 
-    A MASH 1-1-1 with an odd fraction word repeats every 2^(bits + 1) cycles,
-    so that is the span analysed, once the loop has left its start."""
-    span = 1 << (bits + 1)
-    offsets = mash111(warm + 2 * span, fraction, bits)
-    if not np.array_equal(offsets[warm:warm + span], offsets[warm + span:]):
-        raise SpurError(f"the modulator does not repeat within {span} cycles at fraction {fraction}")
-    mean = integer + fraction / (1 << bits)
-    phase = phase_sequence(integer + offsets[:warm + span], loop, reference_hz, mean)[warm:]
+    The ratios run from the modulator's reset, and after warm cycles they
+    span exactly one whole period of its pattern, which is the span
+    analysed. mean is the ratio that the loop's clock runs at."""
+    ratios = np.asarray(ratios)
+    span = len(ratios) - warm
+    if warm < 0 or span < 16:
+        raise SpurError(f"{len(ratios)} ratios leave no period to analyse after {warm} warm cycles")
+    phase = phase_sequence(ratios, loop, reference_hz, mean)[warm:]
     level, bin_index = largest_spur(phase)
     return level, bin_index * reference_hz / span

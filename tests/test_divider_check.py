@@ -80,19 +80,6 @@ def divider_check_bits(ratio):
 
 # Sequences
 
-def test_modulator_lines_are_read_in_order():
-    print("three ratio lines among other output")
-    text = "VCD info\nratio 12\nratio 16\nsomething else\nratio 9\n"
-    assert divider_check.parse_ratios(text) == [12, 16, 9]
-
-
-@pytest.mark.parametrize("text", ["ratio 12\nratio x3\n", "ratio 12 13\n", "ratio 40\n", "ratio 3\n"])
-def test_garbled_or_impossible_modulator_lines_fail(text):
-    print(f"refused: {text!r}")
-    with pytest.raises(divider_check.BenchError):
-        divider_check.parse_ratios(text)
-
-
 def test_modulator_at_12_8_gives_its_known_opening(tmp_path):
     print("Icarus run of the modulator RTL at N = 12.8")
     ratios = divider_check.mash_ratios(tmp_path, 12, 52429, 90)

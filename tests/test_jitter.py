@@ -14,6 +14,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from model import jitter, linear_loop  # noqa: E402
 from model.jitter import JitterError  # noqa: E402
 
+from mash_textbook import mash111  # noqa: E402
+
 # The bench file shares its name with the model package
 _spec = importlib.util.spec_from_file_location("model_bench_jitter", ROOT / "benches" / "model.py")
 model_bench = importlib.util.module_from_spec(_spec)
@@ -319,7 +321,7 @@ def test_modulator_lines_of_a_sinusoid():
 
 def test_modulator_of_the_plan_loop_is_a_few_picoseconds():
     loop = dict(FILTER, main_up=40e-6, main_dn=40e-6, aux_up=30e-6, aux_dn=30e-6, kvco_per_volt=1.0, reset_s=60e-12)
-    ratios, mean = jitter.modulator_ratios(12, 3277, bits=12, warm=2000)
+    ratios, mean = 12 + mash111(2000 + (1 << 13), 3277, bits=12), 12 + 3277 / 4096
     phase = jitter.modulator_sequence(loop, REFERENCE_HZ, ratios, mean)
     lines = jitter.modulator_lines(phase[2000:], REFERENCE_HZ)
     value = jitter.jitter_s(jitter.band_power(*lines), REFERENCE_HZ * mean)
@@ -333,7 +335,7 @@ def test_pump_mismatch_folds_modulator_noise_into_the_band():
     matched = dict(FILTER, main_up=40e-6, main_dn=40e-6, aux_up=30e-6, aux_dn=30e-6, kvco_per_volt=1.0,
                    reset_s=60e-12)
     skewed = dict(matched, main_dn=28e-6, aux_dn=21e-6)
-    ratios, mean = jitter.modulator_ratios(12, 3277, bits=12, warm=2000)
+    ratios, mean = 12 + mash111(2000 + (1 << 13), 3277, bits=12), 12 + 3277 / 4096
     found = {}
     for name, loop in (("matched", matched), ("skewed", skewed)):
         phase = jitter.modulator_sequence(loop, REFERENCE_HZ, ratios, mean)

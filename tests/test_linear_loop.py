@@ -7,25 +7,9 @@ from measure import signals
 from measure.signals import MeasureError
 from model import linear_loop, spur
 
+from mash_textbook import mash111
+
 REFERENCE_HZ = 250e6
-
-
-def mash111(count, frac):
-    """Reference MASH 1-1-1 output, -3..+4 around zero."""
-    size = 1 << 16
-    acc1 = acc2 = acc3 = 0
-    c2_last = c3_last = c3_before = 0
-    out = []
-    for _ in range(count):
-        acc1 += frac
-        c1, acc1 = acc1 >> 16, acc1 % size
-        acc2 += acc1
-        c2, acc2 = acc2 >> 16, acc2 % size
-        acc3 += acc2
-        c3, acc3 = acc3 >> 16, acc3 % size
-        out.append(c1 + c2 - c2_last + c3 - 2 * c3_last + c3_before)
-        c2_last, c3_before, c3_last = c2, c3_last, c3
-    return np.array(out)
 
 
 def test_integer_ratio_has_no_wander():
@@ -196,20 +180,20 @@ LOOP = {"r1": 3e3, "c1": 16e-12, "c2": 1.8e-12, "r2": 4e3, "c3": 0.8e-12, "main_
         "aux_up": 30e-6, "aux_dn": 30e-6, "kvco_per_volt": 1.0, "reset_s": 0.0}
 
 
-def test_mash_matches_its_fraction():
-    offsets = spur.mash111(3 << 17, 52429)
+def test_textbook_mash_matches_its_fraction():
+    offsets = mash111(3 << 17, 52429)
     period = offsets[1 << 17:2 << 17]
     assert period.sum() == 2 * 52429
     assert np.array_equal(period, offsets[2 << 17:])
     assert offsets.min() >= -3 and offsets.max() <= 4
-    assert list(spur.mash111(10, 52429)) == [0, 3, -1, 1, 1, 0, 3, -1, 1, 1]
-    with pytest.raises(spur.SpurError):
-        spur.mash111(10, 1 << 16)
+    assert list(mash111(10, 52429)) == [0, 3, -1, 1, 1, 0, 3, -1, 1, 1]
+    with pytest.raises(ValueError):
+        mash111(10, 1 << 16)
 
 
 def test_matched_pumps_give_the_linear_loop():
     print("equal up and down currents and no reset overlap: the linear loop's wander")
-    ratios = 12 + spur.mash111(3000, 52429)
+    ratios = 12 + mash111(3000, 52429)
     linear = linear_loop.vco_wander(ratios, REFERENCE_HZ)
     assert spur.phase_sequence(ratios, LOOP, REFERENCE_HZ) == pytest.approx(linear, abs=1e-12)
 
@@ -226,11 +210,24 @@ def test_largest_spur_of_two_tones_in_both_orders(order):
 
 
 def test_pump_mismatch_raises_the_spur():
-    matched, _ = spur.fractional_spur(dict(LOOP, reset_s=60e-12), REFERENCE_HZ, 12, 52429)
+    warm = 8000
+    ratios, mean = 12 + mash111(warm + (1 << 17), 52429), 12 + 52429 / 65536
+    matched, _ = spur.fractional_spur(dict(LOOP, reset_s=60e-12), REFERENCE_HZ, ratios, mean, warm)
     mismatched, _ = spur.fractional_spur(dict(LOOP, reset_s=60e-12, main_up=44e-6, main_dn=36e-6),
-                                         REFERENCE_HZ, 12, 52429)
+                                         REFERENCE_HZ, ratios, mean, warm)
     print(f"matched {matched:.1f} dBc, up 10% high and down 10% low {mismatched:.1f} dBc")
     assert mismatched > matched + 6
+
+
+def test_fractional_spur_reads_the_span_after_warm_up(monkeypatch):
+    print("a phase line at bin 40 of a 4096-cycle span after 100 warm cycles")
+    warm, span = 100, 4096
+    line = 3e-3 * np.sin(2 * np.pi * 40 * np.arange(span) / span)
+    monkeypatch.setattr(spur, "phase_sequence",
+                        lambda ratios, loop, reference_hz, mean: np.concatenate([np.full(warm, 1.0), line]))
+    level, offset = spur.fractional_spur(LOOP, REFERENCE_HZ, np.full(warm + span, 13), 13.0, warm)
+    assert offset == pytest.approx(40 * REFERENCE_HZ / span)
+    assert level == pytest.approx(20 * np.log10(np.pi * 3e-3), abs=0.01)
 
 
 def test_spur_refuses_bad_input():
@@ -244,3 +241,5 @@ def test_spur_refuses_bad_input():
         spur.largest_spur(np.full(64, np.nan))
     with pytest.raises(spur.SpurError):
         spur.largest_spur(np.zeros(64))
+    with pytest.raises(spur.SpurError):
+        spur.fractional_spur(LOOP, REFERENCE_HZ, 12 + mash111(100, 52429), 12.8, 90)
