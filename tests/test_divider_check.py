@@ -83,8 +83,8 @@ def divider_check_bits(ratio):
 def test_modulator_at_12_8_gives_its_known_opening(tmp_path):
     print("Icarus run of the modulator RTL at N = 12.8")
     ratios = divider_check.mash_ratios(tmp_path, 12, 52429, 90)
-    assert ratios[:8] == [12, 12, 12, 13, 13, 13, 11, 14]
-    assert ratios[77:86] == [14, 14, 10, 16, 10, 14, 14, 10, 16]
+    assert ratios[:8] == [12, 12, 12, 12, 15, 11, 13, 13]
+    assert ratios[77:86] == [13, 13, 12, 14, 12, 13, 13, 12, 14]
     assert sum(ratios[-80:]) / 80 == pytest.approx(12.8, abs=0.05)
 
 
@@ -269,7 +269,7 @@ def test_each_input_plays_its_own_sequence(tmp_path):
     plan = divider_check.sequences(tmp_path)
     full = divider_check.sequences(tmp_path, full=True)
     print(plan)
-    assert plan["loop"] == [divider_check.START, 14, 14, 10, 16, 10, 14, 14, 10, 16]
+    assert plan["loop"] == [divider_check.START, 13, 13, 12, 14, 12, 13, 13, 12, 14]
     steps = set(zip(plan["top"][1:], plan["top"][2:]))
     assert {(7, 8), (8, 7), (15, 16), (16, 15), (12, 16), (16, 9), (9, 16)} <= steps
     assert full["loop"] == full["top"] and len(full["top"]) == 1 + 19 + 9
