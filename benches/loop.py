@@ -83,6 +83,13 @@ LAG_TOLERANCE = 5e-12
 OPTIONS = "method=gear rshunt=1e10 chgtol=1e-15"
 SETTLE_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 reltol=2e-3 vntol=1e-5 abstol=1e-10"
 TRANSISTOR_OPTIONS = "method=gear rshunt=1e10 chgtol=1e-16 vntol=1e-5 abstol=1e-10 klu"
+# At ff the settling deck with the default solver stopped with a time step
+# too small at one point (741.5 ns, 10 ps after a ring edge), and the same
+# deck ran through with KLU or a 35 ps largest step. A settling deck that
+# stops so runs once more with KLU, and says so
+# (doc/notes/loop-settle-time-step.md).
+SETTLE_RETRY_OPTIONS = SETTLE_OPTIONS + " klu"
+TIME_STEP_TOO_SMALL = "Timestep too small"
 # At ss (125 C) the whole deck without mismatch found no operating point with
 # rshunt at 1e10, and did with 1e8; the divider's TSPC cell has nodes that
 # float at DC. A corner whose start fails runs every transistor deck with
@@ -822,13 +829,30 @@ def settling_run(env, params, netlist, band, vc, runs):
 
     print(f"settle: detector enabled and force switch opened at {enable * 1e9:.2f} ns, run to "
           f"{stop * 1e9:.0f} ns", flush=True)
-    data = simulate(env, "settle", string.Template(SETTLE_DECK).substitute(
-        values, test_level=f"{level - offset:.6f}", stop=f"{stop:.6e}"), stop, "settle.dat", nodes, runs)
+    data = settle_deck_run(env, values, level - offset, stop, nodes, runs)
     ring = spice.rising(*spice.read_events(Path(env["SIGNOFF_DIR"]) / "settle" / "ring_events.txt"))
     result = measure_settling(data, ring, edges[:end + 1], counts, params, band, vc, enable, enable_index,
                               enable_index + pairing, level)
     result.update(band=band, first=first)
     return result
+
+
+def settle_deck_run(env, values, test_level, stop, nodes, runs):
+    """The settling deck; one that stops with a time step too small runs once more with KLU."""
+    def deck(options):
+        return string.Template(SETTLE_DECK).substitute(values, options=options, test_level=f"{test_level:.6f}",
+                                                       stop=f"{stop:.6e}")
+
+    try:
+        return simulate(env, "settle", deck(SETTLE_OPTIONS), stop, "settle.dat", nodes, runs)
+    except spice.SimulationError as error:
+        if TIME_STEP_TOO_SMALL not in str(error):
+            raise
+        moment = re.search(r"time = ([0-9.eE+-]+)", str(error))
+        print(f"settle: the default solver stopped with a time step too small"
+              + (f" at {float(moment.group(1)) * 1e9:.1f} ns" if moment else "")
+              + "; the same deck runs again with KLU", flush=True)
+    return simulate(env, "settle", deck(SETTLE_RETRY_OPTIONS), stop, "settle.dat", nodes, runs)
 
 
 def pair_edges(reference, divider, name):

@@ -570,3 +570,51 @@ def test_settled_bias_runs_the_bias_once_a_netlist_and_moves_along_its_orbit(mon
     assert start.splitlines()[0] == ".ic v(xbias.t)=0.596915" and len(decks) == 1
     loop.settled_bias(env, tmp_path / "nominal.spice", 1.0e-9, "xbias", runs)
     assert [name for name, _ in decks] == ["bias_2202ps", "bias_1000ps"]
+
+
+# Settling deck that stops with a time step too small
+
+# Every field of the settling deck filled with a word of its own name
+SETTLE_VALUES = {match.group("named") or match.group("braced"): "unused"
+                 for match in string.Template.pattern.finditer(loop.SETTLE_DECK)
+                 if match.group("named") or match.group("braced")}
+
+
+def settle_calls(monkeypatch, failures):
+    """loop.simulate replaced by a stub that fails with the given messages first, recording each deck's options."""
+    calls = []
+
+    def stub(env, name, text, stop, data_name, nodes, runs):
+        calls.append(text.split(".options ", 1)[1].split("\n", 1)[0])
+        if len(calls) <= len(failures):
+            raise loop.spice.SimulationError(failures[len(calls) - 1], 1.0)
+        return {"name": name, "data": data_name}
+
+    monkeypatch.setattr(loop, "simulate", stub)
+    return calls
+
+
+def test_a_settling_deck_that_stops_on_its_time_step_runs_again_with_klu(monkeypatch, capsys):
+    calls = settle_calls(monkeypatch, ["settle.sp: ngspice exited 1\ndoAnalyses: TRAN:  Timestep too small; "
+                                       "time = 7.41514e-07, timestep = 5e-23: cause unrecorded."])
+    result = loop.settle_deck_run({}, SETTLE_VALUES, 0.4, 794e-9, [], None)
+    printed = capsys.readouterr().out
+    print(printed, calls)
+    assert result == {"name": "settle", "data": "settle.dat"}
+    assert calls == [loop.SETTLE_OPTIONS, loop.SETTLE_OPTIONS + " klu"]
+    assert "741.5 ns" in printed and "KLU" in printed
+
+
+def test_a_settling_deck_that_fails_otherwise_fails_the_bench(monkeypatch):
+    calls = settle_calls(monkeypatch, ["settle.sp: ngspice exited 1\nError: no such vector"])
+    with pytest.raises(loop.spice.SimulationError, match="no such vector"):
+        loop.settle_deck_run({}, SETTLE_VALUES, 0.4, 794e-9, [], None)
+    assert calls == [loop.SETTLE_OPTIONS]
+
+
+def test_a_settling_deck_that_stops_twice_fails_the_bench(monkeypatch):
+    message = "doAnalyses: TRAN:  Timestep too small; time = 1e-07, timestep = 5e-23"
+    calls = settle_calls(monkeypatch, [message, message])
+    with pytest.raises(loop.spice.SimulationError, match="Timestep too small"):
+        loop.settle_deck_run({}, SETTLE_VALUES, 0.4, 794e-9, [], None)
+    assert len(calls) == 2
