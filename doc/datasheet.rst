@@ -550,9 +550,11 @@ Reading the table
   auxiliary pump or C1 shows in it from the first cycle.
 - The model rows take the worst of three pump sets at each corner, no
   mismatch and the highest and lowest net-current seeds of 32, after the
-  RTL's own calibration has run in the model on the measured blocks. The
-  settle row leaves out the highest net-current seed, which settles faster
-  than the lowest.
+  RTL's own calibration has run in the model on the measured blocks. Each
+  seed draws a threshold offset of 15 mV sigma for every device, so an
+  instance of m devices in parallel takes 15 mV divided by the square root
+  of m; lengths and fin counts are as drawn. The settle row leaves out
+  the highest net-current seed, which settles faster than the lowest.
 - forced_sink takes the worst of no mismatch and seeds 1 and 2, whose
   threshold draws fall in the filter and bias leaves, so the level
   buffer's offset counts in full. The other forced rows are measured
