@@ -843,8 +843,14 @@ def settle_deck_run(env, values, test_level, stop, nodes, runs):
         return string.Template(SETTLE_DECK).substitute(values, options=options, test_level=f"{test_level:.6f}",
                                                        stop=f"{stop:.6e}")
 
+    def distinct(data):
+        data, dropped = spice.distinct_times(data)
+        if dropped:
+            print(f"  settle: {dropped} time points printed at the same time as the next were left out", flush=True)
+        return data
+
     try:
-        return simulate(env, "settle", deck(SETTLE_OPTIONS), stop, "settle.dat", nodes, runs)
+        return distinct(simulate(env, "settle", deck(SETTLE_OPTIONS), stop, "settle.dat", nodes, runs))
     except spice.SimulationError as error:
         if TIME_STEP_TOO_SMALL not in str(error):
             raise
@@ -852,7 +858,7 @@ def settle_deck_run(env, values, test_level, stop, nodes, runs):
         print(f"settle: the default solver stopped with a time step too small"
               + (f" at {float(moment.group(1)) * 1e9:.1f} ns" if moment else "")
               + "; the same deck runs again with KLU", flush=True)
-    return simulate(env, "settle", deck(SETTLE_RETRY_OPTIONS), stop, "settle.dat", nodes, runs)
+    return distinct(simulate(env, "settle", deck(SETTLE_RETRY_OPTIONS), stop, "settle.dat", nodes, runs))
 
 
 def pair_edges(reference, divider, name):

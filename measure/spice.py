@@ -101,6 +101,18 @@ def read_wrdata(path, names):
     return columns
 
 
+def distinct_times(columns):
+    """The columns without the points whose printed time equals the next point's, and how many went.
+
+    wrdata prints nine significant digits, so two time points less than
+    about a femtosecond apart in a microsecond run print alike; the later
+    of each such run of points is kept. Time that runs backwards is left
+    for the measurements to refuse."""
+    time = np.asarray(columns["time"], dtype=float)
+    keep = np.append(np.diff(time) != 0, True)
+    return {key: np.asarray(value)[keep] for key, value in columns.items()}, int(np.count_nonzero(~keep))
+
+
 def check_end(time, stop, path="run"):
     """An aborted transient ends early; refuse it."""
     if len(time) == 0 or time[-1] < stop * (1 - 1e-6):

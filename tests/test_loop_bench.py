@@ -588,7 +588,7 @@ def settle_calls(monkeypatch, failures):
         calls.append(text.split(".options ", 1)[1].split("\n", 1)[0])
         if len(calls) <= len(failures):
             raise loop.spice.SimulationError(failures[len(calls) - 1], 1.0)
-        return {"name": name, "data": data_name}
+        return {"time": [0.0, 1e-9, 1e-9, 2e-9], "v(xtop.vc)": [0.40, 0.41, 0.42, 0.43]}
 
     monkeypatch.setattr(loop, "simulate", stub)
     return calls
@@ -600,9 +600,9 @@ def test_a_settling_deck_that_stops_on_its_time_step_runs_again_with_klu(monkeyp
     result = loop.settle_deck_run({}, SETTLE_VALUES, 0.4, 794e-9, [], None)
     printed = capsys.readouterr().out
     print(printed, calls)
-    assert result == {"name": "settle", "data": "settle.dat"}
+    assert list(result["time"]) == [0.0, 1e-9, 2e-9] and list(result["v(xtop.vc)"]) == [0.40, 0.42, 0.43]
     assert calls == [loop.SETTLE_OPTIONS, loop.SETTLE_OPTIONS + " klu"]
-    assert "741.5 ns" in printed and "KLU" in printed
+    assert "741.5 ns" in printed and "KLU" in printed and "1 time points" in printed
 
 
 def test_a_settling_deck_that_fails_otherwise_fails_the_bench(monkeypatch):

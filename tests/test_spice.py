@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import spice
+from measure import signals, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -34,6 +34,24 @@ def test_wrdata_faults_fail():
         spice.read_wrdata(CASES / "wrdata_garbled.dat", ["v(outp)"])
     with pytest.raises(spice.SimulationError, match="missing"):
         spice.read_wrdata(CASES / "no_such_file.dat", ["v(outp)"])
+
+
+def test_points_printed_at_one_time_keep_the_later():
+    print("times 0, 1, 1, 1, 2 ns: the second and third points at 1 ns go")
+    columns = {"time": [0.0, 1e-9, 1e-9, 1e-9, 2e-9], "v(a)": [0.0, 0.1, 0.2, 0.3, 0.4]}
+    kept, dropped = spice.distinct_times(columns)
+    assert dropped == 2
+    assert list(kept["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(kept["v(a)"]) == [0.0, 0.3, 0.4]
+    same, none = spice.distinct_times({"time": [0.0, 1e-9, 2e-9], "v(a)": [0.0, 0.5, 0.7]})
+    assert none == 0 and list(same["v(a)"]) == [0.0, 0.5, 0.7]
+
+
+def test_time_that_runs_backwards_is_left_to_fail():
+    kept, dropped = spice.distinct_times({"time": [0.0, 2e-9, 1e-9], "v(a)": [0.0, 0.1, 0.2]})
+    assert dropped == 0 and list(kept["time"]) == [0.0, 2e-9, 1e-9]
+    with pytest.raises(signals.MeasureError, match="time must increase"):
+        signals.edges(kept["time"], kept["v(a)"], 0.05)
 
 
 def test_short_transient_is_refused():

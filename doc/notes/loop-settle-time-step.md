@@ -25,6 +25,10 @@ in place of the default solver it ran to 794 ns (6.1 CPU minutes).
 Fix: a settling deck that stops with a time step too small runs once more
 with KLU, and the bench prints that it did (benches/loop.py,
 settle_deck_run). Any other failure, or a second stop, fails the bench.
+The KLU run at ff printed two time points 0.5 fs apart as one time
+(2.42159300e-07 s, in the CI run of commit 25131da), which the edge
+measurements refuse, so the settling data keep the later of any points
+printed at the same time, and the bench prints how many went (one at ff).
 KLU changes only the rounding of the solve; the whole decks already use
 it. The largest step was not changed, because it moves the ring's
 frequency by up to 0.2% (doc/notes/loop-cpu-room.md) and would move every
