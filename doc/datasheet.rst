@@ -85,7 +85,7 @@ temperature and supply at fixed codes.
 Eight bands cover the range. Band code band[2:0] drives a thermometer bank
 of seven switched capacitors on the ring's stage nodes, decoded inside the
 ring leaf, and neighbouring bands are 1.179 to 1.183 apart at 0.35 V at tt
-(ring bench in the CI run of commit 6d3576c, schematic). In each band the frequency rises
+(ring bench in the CI run of commit 37a031a, schematic). In each band the frequency rises
 with vctrl over the control range of 0.2 to 0.5 V. The pump trim trim[2:0] sets the loop gain, which
 the gain calibration chooses.
 
@@ -96,7 +96,7 @@ Before the loop closes the logic finds the band and trim with the loop
 open. The detector is held off and a force switch holds vx at one of three
 levels from a resistor ladder in the bias leaf, V_lo, V_mid and V_hi. They
 are ratios of the supply, 0.220, 0.350 and 0.480 V at tt (spur bench in
-the CI run of commit 6d3576c, schematic). A buffered level selector
+the CI run of commit 37a031a, schematic). A buffered level selector
 inside the filter leaf feeds the switch, so calibration runs on the IP
 alone. The logic counts the divider output against the reference at each
 level to choose the band, and counts twice more at V_mid, once with the
@@ -489,7 +489,7 @@ the loop stays open. Start a new calibration with start.
 Timing of the sequences
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from the logic bench (benches/logic.py) in the CI run of commit 6d3576c.
+These figures come from the logic bench (benches/logic.py) in the CI run of commit 37a031a.
 The bench runs the RTL in the model on band tables shaped like the ring
 bench's tt, ss and ff curves (tests/cases/band_table_*.txt), so they are
 model figures.
@@ -500,16 +500,16 @@ model figures.
    * - Sequence
      - Time
    * - start to lock, N = 12.8 and 8.5
-     - 67.1 and 67.1 us
+     - 67.2 and 67.1 us
    * - DVFS 12.8 to 13.0, into band 5
-     - within 100 ppm after 0.99 us, lock again after 2.32 us
+     - within 100 ppm after 0.98 us, lock again after 2.29 us
    * - DVFS 12.8 to 16, and on to 8
      - within 100 ppm after 0.64 and 0.62 us, lock again after 2.11 and
        2.12 us
    * - reference stopped, to lock low and loss_of_lock high
-     - 7 divider cycles after the reference's last edge
+     - 6 divider cycles after the reference's last edge
    * - reference back, to lock
-     - 2.86 us
+     - 2.83 us
 
 Performance
 -----------
@@ -532,8 +532,8 @@ Reading the table
 - power is the analog blocks simulated on the schematic with the ring near
   4.0 GHz, plus the logic estimated from the synthesised netlist (cell
   counts and stated energies for each flop and toggle), which is not
-  simulated. In the CI run of commit 6d3576c the analog part was 0.756 mW and the
-  logic estimate 0.427 mW.
+  simulated. In the CI run of commit 37a031a the analog part was 0.7557 mW
+  and the logic estimate 0.4275 mW.
 - The loop rows come from the loop bench, which splits the closed loop in
   two parts, as the specification allows. The settling run has a
   behavioural ring and divider fitted at that corner, with the PFD, pumps,
@@ -572,8 +572,9 @@ takes the ring's impulse sensitivity from small charge kicks in a
 transient and each device's noise from .noise at held points of the
 ring's cycle and of the pump's states, turns each source into phase noise
 and shapes it with the model's loop at the band and trim that calibration
-chose. The modulator's quantization noise is a deterministic pattern and
-is added in quadrature with the rest. The note Jitter budget
+chose. The modulator's quantization noise comes from the ratio sequence
+that the modulator's RTL produces in Icarus; it is a deterministic pattern
+and is added in quadrature with the rest. The note Jitter budget
 (doc/notes/jitter-budget.md) gives the method and its assumptions.
 
 .. include:: datasheet_rows.rst
@@ -590,7 +591,7 @@ ring's control path, doc/notes/jitter-ring-control-noise.md).
 
    Phase noise by source at 3.2 GHz (N = 12.8), tt. An estimate from
    schematic sensitivities and device noise through the model's loop, from
-   the model bench in the CI run of commit 6d3576c.
+   the model bench in the CI run of commit 37a031a.
 
 Plots
 -----
@@ -599,20 +600,20 @@ Plots
    :width: 90%
 
    Ring tuning curves, every band, tt, schematic (ring bench with its bias
-   leaf, output buffer and divider cell, the CI run of commit 6d3576c).
+   leaf, output buffer and divider cell, the CI run of commit 37a031a).
 
 .. figure:: plots/settling_tt.png
    :width: 80%
 
    The slowest DVFS step of each direction at tt, in the model. The model
-   bench's step runs of the CI run of commit 6d3576c were run again by
+   bench's step runs of the CI run of commit 37a031a were run again by
    doc/plots/plot_settling.py, which checks that each gives the bench's own
    settling time.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 100%
 
-   The loop bench at tt, the CI run of commit 6d3576c. The settling run (PFD,
+   The loop bench at tt, the CI run of commit 37a031a. The settling run (PFD,
    pumps, filter and bias on transistors, behavioural ring and divider)
    and the answer of the whole transistor deck to a 1% reference step
    against the model's.
@@ -629,7 +630,7 @@ less than 0.5%, the overlap grew a little, the limiter margin stayed at its
 lower bound of 60%, and the pump errors moved by less than 0.2 percentage
 points. On that sweep the top band first fell below 4.0 GHz at ss with 0.6
 fF (3.94 GHz). The rows ending in _wire2x in the table above are the
-doubled loads on the ring of this release, from the CI run of commit 6d3576c; the sweep to
+doubled loads on the ring of this release, from the CI run of commit 37a031a; the sweep to
 4.8 fF was not run again on it. An extracted ring on this kit runs at 0.45
 to 0.8 of its bare schematic, so the top band at ss cannot be claimed after
 layout until the range is widened or the ring is drawn and extracted.
@@ -656,7 +657,7 @@ The control logic goes through the kit's stock OpenROAD flow by one
 script, timed at the slow and fast library corners with a 5% derate, the
 reference domain at 4 ns and the divider domain at 1 ns. Layout of the
 logic (doc/flow.rst) describes the flow, its settings and its constraints.
-The figures come from the extracted layout (OpenRCX) in the CI run of commit 6d3576c.
+The figures come from the extracted layout (OpenRCX) in the CI run of commit 37a031a.
 
 .. list-table::
    :header-rows: 1
@@ -666,11 +667,11 @@ The figures come from the extracted layout (OpenRCX) in the CI run of commit 6d3
    * - routing, DRC, antenna, slew, capacitance and fanout violations
      - 0
    * - worst setup slack, slow and fast
-     - 0.0024 and 0.0729 ns (the ratio output port)
+     - 0.0014 and 0.0728 ns (the ratio output port)
    * - worst hold slack, slow and fast
-     - 0.0475 and 0.0186 ns
+     - 0.0469 and 0.0184 ns
    * - cells, and their area
-     - 5,870 cells (fill left out), 716.96 um2 on a 39.8 um square die
+     - 5,858 cells (fill left out), 714.84 um2 on a 39.8 um square die
 
 The flow's own LVS (make lvs) fails as installed and was left out, and the
 platform's KLayout DRC deck was not run; the violations figure is the
@@ -679,7 +680,7 @@ detailed router's own DRC report.
 .. figure:: plots/routed_logic.png
    :width: 60%
 
-   The routed control logic, the CI run of commit 6d3576c (M1 to M7 and vias).
+   The routed control logic, the CI run of commit 37a031a (M1 to M7 and vias).
 
 Caveats
 -------

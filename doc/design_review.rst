@@ -351,3 +351,9 @@ the plan or the design, and no requirement was eased.
        forced-level and limit benches were mended there, and two open
        cases (pump_each at ff with high passives, the spur bench's trim
        rule at ss with low passives) are listed.
+   * - R4-1
+     - The modulator added its second stage's carry one cycle early, and the
+       model's spur and jitter used a textbook copy.
+     - medium
+     - Carry delayed one cycle; spur and jitter from the RTL's own sequence.
+     - tests/test_modulator.py; model bench.

@@ -161,7 +161,7 @@ check_setup and stops if any endpoint is left unconstrained.
 Figures
 -------
 
-From the CI run of commit 6d3576c (``signoff run`` on a clean clone),
+From the CI run of commit 37a031a (``signoff run`` on a clean clone),
 extracted layout, 5% derate:
 
 .. list-table::
@@ -172,30 +172,31 @@ extracted layout, 5% derate:
      - Fast
      - Row
    * - setup slack (ns)
-     - 0.0024
-     - 0.0729
-     - flow_setup, at least 0: 0.0024
+     - 0.0014
+     - 0.0728
+     - flow_setup, at least 0: 0.0014
    * - hold slack (ns)
-     - 0.0475
-     - 0.0186
-     - flow_hold, at least 0: 0.0186
+     - 0.0469
+     - 0.0184
+     - flow_hold, at least 0: 0.0184
    * - router DRC, antenna, max slew, max capacitance, max fanout
      - 0, 0, 0, 0, 0
      -
      - flow_violations, at most 0: 0
 
-The worst setup path is the ratio's output port: ratio[1] arrived 150.6 ps
+The worst setup path is the ratio's output port: ratio[2] arrived 151.6 ps
 after the divider clock's edge at the pin against the 153 ps that its
-output delay leaves, in a ``signoff sim`` run of the same files
-(2026-12-21), so the budget of doc/notes/flow-ratio-output-timing.md is
-met with 2.4 ps to spare. The layout holds 5,870 cells (fill left out) with
-716.96 um2 of cell area on a 39.8 um square die. Of those, 331 are taps
-and end caps, 729 tie cells, 60 clock buffers and 144 hold buffers. 716 of
-the tie cells hold an unused asynchronous input of the 716 flip-flops (612
-set inputs, 104 reset inputs of flops that reset to 1), because the kit's
-only flop with an asynchronous input, DFFASRHQNx1, has both.
+output delay leaves, so the budget of doc/notes/flow-ratio-output-timing.md
+is met with 1.4 ps to spare. The layout holds 5,858 cells (fill left out)
+with 714.84 um2 of cell area on a 39.8 um square die. Of those, 331 are
+taps and end caps, 730 tie cells, 60 clock buffers and 151 hold buffers.
+717 of the tie cells hold an unused asynchronous input of the 717
+flip-flops (613 set inputs, 104 reset inputs of flops that reset to 1),
+because the kit's only flop with an asynchronous input, DFFASRHQNx1, has
+both.
 
-The bench cost 35.29 CPU minutes and 16.4 minutes of wall time in that run
+The bench cost 37.09 CPU minutes (36.72 of them in the flow) and 16.5
+minutes of wall time in that run
 (4 threads, with other benches sharing the machine), most of it in the detailed
 router, whose first three passes reroute every net
 (doc/notes/flow-cpu-time.md). On a 2-core machine the script uses 2

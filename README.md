@@ -33,15 +33,16 @@ doc/datasheet_rows.py into doc/datasheet_rows.rst (`make datasheet`).
 
 Every analog block is a transistor schematic, and the logic is
 synthesisable SystemVerilog that runs in the model and, for the modulator,
-in d_cosim inside the transistor decks. "Schematic" means the netlisted
+in d_cosim inside the transistor decks. The model's fractional spur and
+jitter budget take the modulator's ratios from its RTL, run in Icarus. "Schematic" means the netlisted
 xschem leaves with a wire load of 0.15 fF on every local net; no analog
 block has a layout or an extraction. "Model" means the real-number model
 with its parameters fitted to block simulations that the bench runs at the
 same corner. The logic's layout figures come from its extracted layout.
 
-The CI run of commit 6d3576c (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-21) ended SIGNOFF OPEN: every row of the specification is met
-except agreement at ss (22.04% against 20%, the model against the
+The CI run of commit 37a031a (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-22) ended SIGNOFF OPEN: every row of the specification is met
+except agreement at ss (23.35% against 20%, the model against the
 transistor loop on a 1% reference step), which stands on signoff/pending
 with its cause not found (doc/notes/loop-agreement-ss.md). The planted
 faults were caught 4 of 4. The stretch row jitter_stretch (9 ps) is missed
@@ -60,12 +61,13 @@ A few figures of that run (every row, with its run, is in the datasheet):
 | bw_low, bw_high (at least 3 MHz, at most 6 MHz) | 3.665, 5.396 MHz | 3.235, 5.579 MHz | 3.668, 4.758 MHz | model |
 | phase_margin (at least 50 degrees) | 58.58 | 52.58 | 57.78 | model |
 | settle: 2.0 to 4.0 GHz either way, to 100 ppm (at most 2 us) | 0.810 us | 1.574 us | 0.874 us | model |
-| jitter: 1 kHz to 100 MHz at 3.2 GHz (at most 12 ps; stretch 9 ps) | 10.53 ps | 10.96 ps | 10.83 ps | model; an estimate from sensitivities and device noise |
+| jitter: 1 kHz to 100 MHz at 3.2 GHz (at most 12 ps; stretch 9 ps) | 10.53 ps | 10.96 ps | 10.83 ps | model, with the modulator RTL's own sequence; an estimate from sensitivities and device noise |
 | ref_spur: integer mode (at most -35 dBc) | -76.51 dBc | -76.36 dBc | -65.37 dBc | spur; schematic |
-| power at 4.0 GHz (at most 45 mW) | 1.183 mW | | | power; analog 0.756 mW schematic, logic 0.427 mW estimated |
-| lock: locked error at 3.2 GHz (at most 100 ppm) | 38.72 ppm | 27.22 ppm | 12.73 ppm | loop, settling run |
-| agreement: model against transistors on a 1% step (at most 20%) | 6.59% | 22.04%, missed | 6.89% | loop, whole transistor deck |
-| flow_violations, flow_setup, flow_hold (0, at least 0, at least 0) | 0, 0.0024 ns, 0.0186 ns | | | flow; extracted layout |
+| frac_spur: largest fractional line at 3.2 GHz (stretch, at most -40 dBc) | -56.59 dBc | -58.44 dBc | -52.55 dBc | model, with the modulator RTL's own sequence |
+| power at 4.0 GHz (at most 45 mW) | 1.183 mW | | | power; analog 0.756 mW schematic, logic 0.428 mW estimated |
+| lock: locked error at 3.2 GHz (at most 100 ppm) | 52.55 ppm | 27.57 ppm | 13.20 ppm | loop, settling run |
+| agreement: model against transistors on a 1% step (at most 20%) | 4.98% | 23.35%, missed | 6.20% | loop, whole transistor deck |
+| flow_violations, flow_setup, flow_hold (0, at least 0, at least 0) | 0, 0.0014 ns, 0.0184 ns | | | flow; extracted layout |
 | logic_bench, logic_cases, logic_reset (failures 0, at least 6 cases, x outputs 0) | 0, 30, 0 | | | logic |
 
 Figures not met, and anything not built, are listed in signoff/pending,
@@ -88,34 +90,41 @@ make target `make loop-whole` (about 200 CPU minutes on one core, not run
 in CI). Its last run (2026-12-21, tt, no mismatch, with the first cut's
 ring, from before commit b7637b5) came within -1.32 and -8.29 ppm in its
 two 30-cycle windows; 183 CPU minutes for 895 ns simulated. It was not run
-again on the ring of this release.
+again on the ring of this release, nor with the mended modulator.
 
 ### CPU time
 
-CPU minutes of each bench in the CI run of commit 6d3576c, as the benches print them
+CPU minutes of each bench in the CI run of commit 37a031a, as the benches print them
 (ngspice, Icarus, OpenROAD and the scripts):
 
 | Bench | tt | ss | ff | In CI |
 |---|---|---|---|---|
-| ring (and again with cwire = 0.3 fF) | 2.09 (1.45) | 2.24 (1.35) | 2.39 (1.51) | 11.03 |
-| drift | 2.43 | 2.69 | 2.58 | 7.70 |
-| limit (and again with cwire = 0.3 fF) | 1.54 (1.57) | 1.46 (1.61) | 1.54 (1.85) | 9.57 |
-| pump (and again with cwire = 0.3 fF) | 0.76 (0.90) | 0.72 (0.97) | 0.82 (1.13) | 5.30 |
-| forced | 1.78 | 1.54 | 1.68 | 5.00 |
-| spur | 0.44 | 0.48 | 0.57 | 1.49 |
-| power | 0.54 | | | 0.54 |
-| model | 3.50 | 3.71 | 4.02 | 11.23 |
-| loop | 22.72 | 20.62 | 26.32 | 69.66 |
-| logic (model runs in Icarus) | 1.78 | | | 1.78 |
-| flow (OpenROAD, 4 threads) | 31.59 | | | 31.59 |
+| ring (and again with cwire = 0.3 fF) | 2.24 (1.52) | 2.06 (1.38) | 2.67 (1.75) | 11.62 |
+| drift | 2.57 | 2.89 | 2.64 | 8.10 |
+| limit (and again with cwire = 0.3 fF) | 1.70 (2.09) | 1.58 (2.02) | 1.73 (2.17) | 11.29 |
+| pump (and again with cwire = 0.3 fF) | 0.80 (0.92) | 0.77 (0.96) | 0.83 (1.02) | 5.30 |
+| forced | 1.88 | 1.77 | 2.22 | 5.87 |
+| spur | 0.52 | 0.54 | 0.66 | 1.72 |
+| power | 0.59 | | | 0.59 |
+| model | 4.21 | 4.67 | 4.94 | 13.82 |
+| loop | 26.65 | 24.00 | 35.05 | 85.70 |
+| logic (model runs in Icarus) | 2.43 | | | 2.43 |
+| flow (OpenROAD, 4 threads) | 37.09 | | | 37.09 |
 
-The benches add up to about 155 CPU minutes. The planted faults rerun the
+The benches add up to about 184 CPU minutes. The planted faults rerun the
 logic bench, the model bench at tt, the pump bench at tt and the flow up to
-its failed placement (183 s of wall time), and the tests, synthesis and
-builds take the rest. The whole CI run took 166.0 CPU minutes (`/usr/bin/time`
-over `.ci/run`: 9768.2 s user and 193.2 s system) and 27.5 minutes of wall
+its failed placement (224 s of wall time), and the tests, synthesis and
+builds take the rest. The whole CI run took 196.4 CPU minutes (`/usr/bin/time`
+over `.ci/run`: 11618.2 s user and 163.6 s system) and 36.1 minutes of wall
 time on 8 cores, against the project's limit of 200 CPU minutes. The pump
-bench's figures are the sums of the runs that it lists.
+bench's figures are the sums of the runs that it lists. The loop bench at
+ff includes 6.0 CPU minutes of a settling deck that stopped on its time
+step and ran again with KLU (doc/notes/loop-settle-time-step.md). The
+benches whose decks did not change since the CI run of commit 6d3576c
+(ring, drift, pump, forced, spur) took 0 to 17% more CPU time in this run
+than in that one (166.0 CPU minutes in all) for the same decks; the CPU
+time of the same work moves with the machine's load
+(doc/notes/loop-cpu-room.md).
 
 ## Getting started
 
@@ -158,7 +167,7 @@ signoff/pending.
 | cells/ | xschem leaf schematics and symbols, the kit symbols and the netlist steps |
 | spice/ | hand-written levels above the leaves (divider, sinter_tile) |
 | rtl/ | synthesisable SystemVerilog of the control logic, and its synthesis check |
-| model/ | the real-number model in SystemVerilog, its runner, the block fits and the linear loop |
+| model/ | the real-number model in SystemVerilog, its runner, the block fits, the linear loop and the modulator RTL's sequence from Icarus |
 | measure/ | measurement code shared by the benches |
 | benches/ | signoff benches, bench-only behavioural blocks and d_cosim wrappers |
 | tests/ | pytest cases, their inputs and the planted faults |

@@ -28,7 +28,7 @@ doc/plots/phase_noise_tt.png.
 | Main and auxiliary pumps | the detector, N G/(1+G) | .noise of the pump leaf on the bias leaf's icp, outputs held at the locked vc, up and down sources on |
 | Reference | the detector, N G/(1+G) | a stated floor of -150 dBc/Hz at 250 MHz |
 | Detector | the detector, N G/(1+G) | a stated floor of -160 dBc/Hz at 250 MHz |
-| Modulator | itself | the loop's phase at every reference edge over one whole period of the MASH 1-1-1 pattern (model/spur.py's phase_sequence, with the set's four pump currents and the reset overlap), line powers summed over the band |
+| Modulator | itself | the loop's phase at every reference edge over one whole period of the ratio sequence that the modulator's RTL produces in Icarus (model/modulator.py; model/spur.py's phase_sequence, with the set's four pump currents and the reset overlap), line powers summed over the band |
 
 The modulator's figure is quantization noise, a deterministic pattern, and
 not random jitter. It is added to the others in quadrature, as are all the

@@ -59,3 +59,11 @@ width at ss, so that the model can carry it.
 
 Runs: `signoff sim signoff/sinter_tile.toml loop --corner ss` (and tt) in
 copies of commit 43110ad with the shunt changed, 2026-12-21 (not kept).
+
+With the modulator mended (its second stage's carry one cycle later, the
+note "The modulator took its second stage one cycle early"), the CI run of
+commit 37a031a gives 23.35% at ss (vx; phase 17.69%), 4.98% at tt and
+6.20% at ff. At ss the twin's lag rose to +281.4 ps and came back to
++258.7 ps, against the model's +317.5 and +299.8 ps, and its vx ended at
++0.816 mV against +0.625 mV: the same stronger answer. The ss figure rose
+by 1.31 points, 5.9% of itself.
